@@ -1,0 +1,31 @@
+CleanDot whole driver: level 16 on every channel, then level 1 on channel 0
+.include $ROOT/cells/cleandot.spice
+.include $ROOT/cells/cleandot_analog.spice
+.include $ROOT/build/seq/seq.spice
+.include $ROOT/benches/fixture/pins.spice
+.include $ROOT/benches/fixture/leds.spice
+.include $ROOT/benches/stimulus_line.spice
+
+* supplies and the macro
+Vvdda VDDA 0 {vdd}
+Vvddl VDDL 0 {vddl}
+Vnominal nominal 0 {1.25e-3*(1+range_hi)}
+Xdut VDDA 0 VDDL VBG RANGE CT0 CT1 CT2 CT3
++ PT0_0 PT0_1 PT0_2 PT0_3 PT1_0 PT1_1 PT1_2 PT1_3 PT2_0 PT2_1 PT2_2 PT2_3 PT3_0 PT3_1 PT3_2 PT3_3 PT4_0 PT4_1 PT4_2 PT4_3 PT5_0 PT5_1 PT5_2 PT5_3 PT6_0 PT6_1 PT6_2 PT6_3 PT7_0 PT7_1 PT7_2 PT7_3
++ CLK RST_N DIN0 DIN1 DIN2 DIN3 DEN STB DOUT0 DOUT1 DOUT2 DOUT3 BUSY
++ OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 cleandot
+
+* KLU and a 2 ns ceiling keep a run near 6 minutes; the edges are still resolved by the truncation error
+.options klu
+.tran 0.1n {tstop} 0 2n
+
+.control
+set num_threads=1
+save time v(nominal) i(vvdda) i(vvddl) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vled6) i(vled7) v(xdut.xanalog.vgp) v(xdut.xanalog.vcp) v(BUSY)
+run
+rusage time
+set wr_singlescale
+set wr_vecnames
+wrdata line.dat v(nominal) i(vvdda) i(vvddl) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vled6) i(vled7) v(xdut.xanalog.vgp) v(xdut.xanalog.vcp) v(BUSY)
+.endc
+.end

@@ -1,0 +1,71 @@
+"""Runs of ngspice for the command benches, on the models and cells that sign-off hands over."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|simulation interrupted|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """Paths and corner that sign-off sets for a command bench."""
+    try:
+        return {
+            "header": Path(os.environ["SIGNOFF_HEADER"]),
+            "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+            "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "vdd": float(os.environ["SIGNOFF_VDD"]),
+            "vddl": float(os.environ["SIGNOFF_VDDL"]),
+            "temp": float(os.environ["SIGNOFF_TEMP"]),
+            "range_hi": int(os.environ["SIGNOFF_RANGE_HI"]),
+        }
+    except KeyError as missing:
+        raise SystemExit(f"not run by sign-off: {missing} is not set")
+
+
+def header(path, temp=None, vdd=None):
+    """The corner's header, with its temperature and supply replaced where given."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        if temp is not None and line.lower().startswith(".temp"):
+            line = f".temp {temp}"
+        if vdd is not None and re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
+            line = f".param vdd={vdd}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text, timeout=1800):
+    """Write and run one deck in the bench folder and return its log; any error raises."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    print(f"running {deck.name}", flush=True)
+    with open(log, "w") as handle:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=timeout)
+    output = log.read_text()
+    if status.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {status.returncode}, see {log}")
+    found = ERROR.search(output)
+    if found:
+        raise SimulationError(f"{deck}: {found.group(0).strip()!r}, see {log}")
+    return output
+
+
+def rows(output, tag):
+    """Numbers of every line that starts with tag."""
+    result = []
+    for line in output.splitlines():
+        if line.startswith(tag + " "):
+            result.append([float(word) for word in line.split()[1:]])
+    if not result:
+        raise SimulationError(f"no '{tag}' lines in the output")
+    return result

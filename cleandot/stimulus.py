@@ -1,0 +1,126 @@
+"""Logic stimulus of the whole-driver benches: clock, reset, words and strobes."""
+
+from dataclasses import dataclass, field
+
+from cleandot import CLOCK_S
+
+FIRST_EDGE_S = 50e-9
+RESET_RELEASE_S = 130e-9
+EDGE_S = 1e-9
+SOURCE_OHM = 50
+
+
+@dataclass
+class Line:
+    levels: list
+    load_edge: int = 0
+    strobe_edge: int = 0
+
+    def codes(self):
+        return [level - 1 for level in self.levels]
+
+
+@dataclass
+class Schedule:
+    name: str
+    lines: list = field(default_factory=list)
+    stop_edge: int = 0
+
+    def edge_time(self, edge):
+        return FIRST_EDGE_S + edge * CLOCK_S
+
+    def strobe_time(self, line):
+        return self.edge_time(self.lines[line].strobe_edge)
+
+    def stop_time(self):
+        return self.edge_time(self.stop_edge)
+
+
+def plan(name, line_levels):
+    """Place each line: eight words shifted, a strobe, the next words shifted during the exposure."""
+    schedule = Schedule(name)
+    edge = 2
+    for index, levels in enumerate(line_levels):
+        if len(levels) != 8 or not all(1 <= level <= 16 for level in levels):
+            raise ValueError(f"line {index}: eight levels from 1 to 16 needed, got {levels}")
+        line = Line(list(levels), load_edge=edge)
+        previous = schedule.lines[-1] if schedule.lines else None
+        line.strobe_edge = edge + 8
+        if previous is not None:
+            line.load_edge = previous.strobe_edge + 1
+            line.strobe_edge = max(line.load_edge + 8, previous.strobe_edge + 17)
+        schedule.lines.append(line)
+        edge = line.strobe_edge + 1
+    schedule.stop_edge = schedule.lines[-1].strobe_edge + 19
+    return schedule
+
+
+LINE = plan("line", [[16] * 8, [1, 2, 5, 8, 11, 13, 15, 3]])
+TYP = plan("typ", [[n + 1 for n in range(8)], [n + 9 for n in range(8)]])
+SCHEDULES = {"line": LINE, "typ": TYP}
+
+
+def _pwl(points, vddl):
+    text = " ".join(f"{t * 1e9:.3f}n {'{' + str(level) + '*vddl}' if level else '0'}" for t, level in points)
+    return f"PWL({text})"
+
+
+def _levels_to_points(changes, stop):
+    points = [(0.0, 0)]
+    state = 0
+    for time, level in sorted(changes):
+        if level != state:
+            points.append((time, state))
+            points.append((time + EDGE_S, level))
+            state = level
+    points.append((stop, state))
+    return points
+
+
+def pin_waves(schedule):
+    """Logic level changes of every input pin, each at a falling clock edge."""
+    waves = {pin: [] for pin in ["RST_N", "DEN", "STB", "DIN0", "DIN1", "DIN2", "DIN3"]}
+    waves["RST_N"].append((RESET_RELEASE_S, 1))
+    for line in schedule.lines:
+        for word, code in enumerate(reversed(line.codes())):
+            setup = schedule.edge_time(line.load_edge + word) - CLOCK_S / 2
+            waves["DEN"].append((setup, 1))
+            for bit in range(4):
+                waves[f"DIN{bit}"].append((setup, (code >> bit) & 1))
+        done = schedule.edge_time(line.load_edge + 8) - CLOCK_S / 2
+        waves["DEN"].append((done, 0))
+        for bit in range(4):
+            waves[f"DIN{bit}"].append((done, 0))
+        waves["STB"].append((schedule.edge_time(line.strobe_edge) - CLOCK_S / 2, 1))
+        waves["STB"].append((schedule.edge_time(line.strobe_edge) + CLOCK_S / 2, 0))
+    return waves
+
+
+def spice(schedule):
+    """Stimulus sources of one schedule, each through its source impedance."""
+    stop = schedule.stop_time()
+    lines = [
+        f"* Logic stimulus of the {schedule.name} bench, written by python -m cleandot.stimulus from cleandot/stimulus.py",
+        f".param tstop={stop * 1e9:.1f}n",
+    ]
+    period = CLOCK_S * 1e9
+    high = period / 2 - EDGE_S * 1e9
+    lines.append(f"Vclk clk_s 0 PULSE(0 {{vddl}} {FIRST_EDGE_S * 1e9 - EDGE_S * 1e9 / 2:.3f}n 1n 1n {high:.3f}n {period:.3f}n)")
+    lines.append(f"Rclk clk_s CLK {SOURCE_OHM}")
+    for pin, changes in pin_waves(schedule).items():
+        points = _levels_to_points(changes, stop)
+        lines.append(f"V{pin.lower()} {pin.lower()}_s 0 {_pwl(points, 'vddl')}")
+        lines.append(f"R{pin.lower()} {pin.lower()}_s {pin} {SOURCE_OHM}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    for name, schedule in SCHEDULES.items():
+        path = f"benches/stimulus_{name}.spice"
+        with open(path, "w") as handle:
+            handle.write(spice(schedule))
+        print(f"wrote {path}: strobes at {[round(schedule.strobe_time(i) * 1e9) for i in range(len(schedule.lines))]} ns, stop {schedule.stop_time() * 1e9:.0f} ns")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,52 @@
+import pytest
+
+from cleandot import CLOCK_S, stimulus
+
+
+def level(changes, time):
+    state = 0
+    for at, value in sorted(changes):
+        if at <= time:
+            state = value
+    return state
+
+
+def sequencer(schedule):
+    """Reference model of the shift register and strobe, clocked at every rising edge of the schedule."""
+    waves = stimulus.pin_waves(schedule)
+    register = [0] * 8
+    latched = []
+    for edge in range(schedule.stop_edge):
+        time = schedule.edge_time(edge)
+        word = sum(level(waves[f"DIN{bit}"], time) << bit for bit in range(4))
+        if level(waves["STB"], time):
+            latched.append((edge, list(register)))
+        if level(waves["DEN"], time):
+            register = [word] + register[:-1]
+    return latched
+
+
+@pytest.mark.parametrize("schedule", list(stimulus.SCHEDULES.values()))
+def test_each_line_is_loaded_and_strobed(schedule):
+    latched = sequencer(schedule)
+    assert [edge for edge, _ in latched] == [line.strobe_edge for line in schedule.lines]
+    assert [codes for _, codes in latched] == [line.codes() for line in schedule.lines]
+
+
+def test_strobes_wait_for_the_exposure():
+    for schedule in stimulus.SCHEDULES.values():
+        for previous, line in zip(schedule.lines, schedule.lines[1:]):
+            assert line.strobe_edge - previous.strobe_edge >= 17
+        assert schedule.stop_time() - schedule.strobe_time(len(schedule.lines) - 1) > 16 * CLOCK_S
+
+
+def test_typ_has_all_channels_on_for_nine_counts():
+    assert min(stimulus.TYP.lines[1].levels) == 9
+    assert stimulus.LINE.lines[1].levels[0] == 1
+
+
+def test_bad_levels_raise():
+    with pytest.raises(ValueError):
+        stimulus.plan("bad", [[0] * 8])
+    with pytest.raises(ValueError):
+        stimulus.plan("bad", [[1] * 7])
