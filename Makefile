@@ -39,6 +39,7 @@ test: venv
 
 typ: venv seq
 	$(SIM) typ --corner tt
+	@cat build/signoff/cleandot.sim.typ/spec/typ/tt/post.log
 
 line: venv seq
 	$(SIM) line --corner tt

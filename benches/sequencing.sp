@@ -6,7 +6,7 @@ CleanDot supply sequencing: LED charge before the first strobe
 .include $ROOT/benches/fixture/leds.spice
 
 * one supply 100 us ahead of the other, reset held until 130 us, no clock and no strobe
-.options klu
+.options klu trtol=1
 .param vdda_first=1 tdelay=100u tramp=10u
 .param tvdda={(1-vdda_first)*tdelay} tvddl={vdda_first*tdelay}
 Vvdda VDDA 0 PWL(0 0 {tvdda} 0 {tvdda+tramp} {vdd})

@@ -16,8 +16,9 @@ Xdut VDDA 0 VDDL VBG RANGE CT0 CT1 CT2 CT3
 + CLK RST_N DIN0 DIN1 DIN2 DIN3 DEN STB DOUT0 DOUT1 DOUT2 DOUT3 BUSY
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 cleandot
 
-* KLU and a 2 ns ceiling keep a run near 6 minutes; the edges are still resolved by the truncation error
-.options klu
+* Keep trtol at 1: with ngspice's default of 7 and a 2 ns ceiling the transistor-level
+* counter skipped counts at some corners. KLU halves the run time.
+.options klu trtol=1
 .tran 0.1n {tstop} 0 2n
 
 .control

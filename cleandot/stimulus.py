@@ -39,7 +39,7 @@ class Schedule:
 def plan(name, line_levels):
     """Place each line: eight words shifted, a strobe, the next words shifted during the exposure."""
     schedule = Schedule(name)
-    edge = 2
+    edge = 1
     for index, levels in enumerate(line_levels):
         if len(levels) != 8 or not all(1 <= level <= 16 for level in levels):
             raise ValueError(f"line {index}: eight levels from 1 to 16 needed, got {levels}")
@@ -51,7 +51,7 @@ def plan(name, line_levels):
             line.strobe_edge = max(line.load_edge + 8, previous.strobe_edge + 17)
         schedule.lines.append(line)
         edge = line.strobe_edge + 1
-    schedule.stop_edge = schedule.lines[-1].strobe_edge + 19
+    schedule.stop_edge = schedule.lines[-1].strobe_edge + 17
     return schedule
 
 

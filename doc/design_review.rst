@@ -83,7 +83,7 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
      - Mismatch of the one-unit master moves all channels together and can push a slow chip past the trim range.
      - Degrades margin
      - The unit is W = 30 um, L = 2.5 um, which puts the master's sigma near 1 %.
-     - Pending: no trimmed row with mismatch at the slow corner yet (``trim_mismatch`` in signoff/pending).
+     - ``spec:trimmed_mismatch`` (30 samples at the slow corner, both ranges). It misses in 2 of 60 runs and stands in signoff/pending with its best figure.
    * - S2
      - The pulse charge is checked only with the LED source at 1.45 V, which hides the turn-on kick at 1.7 V.
      - Blocks gray level 1

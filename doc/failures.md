@@ -13,3 +13,6 @@ Without a start-up aid the mirror's VGP node (about 160 pF with the eight channe
 
 ## Loop bench measured a copy
 The first loop bench carried a hand-made copy of vtoi with its loop opened, which could drift from the cell under test. The loop bench is now a command that opens the loop in the netlist that sign-off hands over.
+
+## Sequencer skipped counts in the whole-driver runs
+With a 2 ns step ceiling and ngspice's default truncation-error tolerance, some whole-driver runs ended every level-16 pulse after 8 or 9 counts and loaded wrong codes into the second line (the slow corner with Gear integration, tt and fast with trapezoidal integration). The sequencer alone at transistor level and the gate-level netlist in Icarus counted correctly on the same stimulus, so the fault lay in the time steps across the flip-flops' transitions, not in the logic. Runs with trtol = 1 or with a 1 ns ceiling counted correctly. The whole-driver benches now use trtol = 1 with a 2 ns ceiling and trapezoidal integration, which was checked at tt, slow and fast, and the line and typ benches show a skipped count as a charge error of a whole count.
