@@ -16,7 +16,7 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cleandot.toml`, made by `.ci/run` on a clean clone on 2026-12-24 (RUN_NAME), and is copied from its build/signoff/cleandot/spec/table.md. Every row is judged at the tt, slow and fast corners unless its place says otherwise, and every analog block is simulated from its schematic netlist: the core is not drawn yet. Rows that are not built yet (model, uniformity record, logic bench, flow) are left out here and listed in `signoff/pending`.
+Every figure below comes from one whole `signoff run signoff/cleandot.toml`, made by `.ci/run` on a clean clone on 2026-12-24 (commit 75039bd), and is copied from its build/signoff/cleandot/spec/table.md. Every row is judged at the tt, slow and fast corners unless its place says otherwise, and every analog block is simulated from its schematic netlist: the core is not drawn yet. Rows that are not built yet (model, uniformity record, logic bench, flow) are left out here and listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -30,11 +30,11 @@ Every figure below comes from one whole `signoff run signoff/cleandot.toml`, mad
 | Pixel DAC code 15 against code 8 (extracted core) | at least 10 % | 11.027 % | slow range_hi=1 | met on the schematic |
 | Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 % | 0.077404 % | tt range_hi=1, mean of 30 samples | met on the schematic |
 | Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | at most 2 % | 0.24783 % | fast range_hi=1 temp=85 vdd=3.0 | met on the schematic |
-| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.3649 % | fast range_hi=0 | met on the schematic |
-| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.3649 % | fast range_hi=0 | met on the schematic |
+| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.3713 % | fast range_hi=0 | met on the schematic |
+| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.3713 % | fast range_hi=0 | met on the schematic |
 | Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | at least -15, at most 15 % | -14.579 % | slow range_hi=1 | met on the schematic |
-| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.1586 % | tt | met on the schematic |
-| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1154 mA | tt | met on the schematic |
+| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.1682 % | tt | met on the schematic |
+| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1152 mA | tt | met on the schematic |
 | V-to-I loop phase margin (schematic) | at least 50 deg | 67.284 deg | fast range_hi=0 | met on the schematic |
 | Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 12.063 us | slow range_hi=0 | met on the schematic |
 | Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 % | 0.0037 % | slow range_hi=1 | met on the schematic |
@@ -51,7 +51,7 @@ On a fresh machine of the project's kind (Debian with ngspice, Yosys and the sky
 make venv seq && make typ
 ```
 
-`make typ` loads the gray levels serially, exposes all 16 levels and prints each LED charge. It takes about 6 minutes of one core.
+`make typ` loads the gray levels serially, exposes all 16 levels and prints each LED charge. In the CI run it took 587 s of ngspice analysis on one core, with the other seven cores busy.
 
 Run the tests:
 
@@ -94,7 +94,7 @@ Gray level L is loaded as code L - 1. Words are shifted in on each rising CLK wh
 | cleandot | cells/cleandot.spice | the macro, cleandot_analog and the sequencer |
 | seq | rtl/seq.sv | exposure sequencer, synthesised by `make seq` to build/seq/seq.spice |
 
-Every source unit is a 5 V PMOS of W = 30 um and L = 2.5 um carrying 20 uA. The whole-driver netlist holds 598 analog devices and 276 standard cells of 3,476 transistors, and 1,113 source units, 279 of them in the core (counted by `python3 scripts/count_devices.py` after `make seq`).
+Every source unit is a 5 V PMOS of W = 30 um and L = 2.5 um carrying 20 uA. One line run took 530 s of ngspice analysis on one core in the same CI run (line bench at tt, the slower of its two ranges, with the other cores busy). The whole-driver netlist holds 598 analog devices and 276 standard cells of 3,476 transistors, and 1,113 source units, 279 of them in the core (counted by `python3 scripts/count_devices.py` after `make seq`).
 
 The benches are in benches/. Plain ngspice decks hold the DC and transient runs, and the Python commands (trim.py, startup.py, loop.py) build their decks from the netlists that sign-off hands them. The measurements they use are in the cleandot package, with tests in tests/.
 The design review and its covering runs are in doc/design_review.rst, and the failures met on the way in doc/failures.md.
