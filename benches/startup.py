@@ -14,9 +14,9 @@ TOLERANCE = 0.01
 CHANNELS = (0, 1)
 FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benches/fixture/leds.spice"]
 
-CIRCUIT = """* supplies ramp together from zero, every ON follows VDDL
-Vvdda VDDA 0 PWL(0 0 {ramp} {vdd})
-Vvddl VDDL 0 PWL(0 0 {ramp} {vddl})
+RAMPS = "Vvdda VDDA 0 PWL(0 0 {ramp} {vdd})\nVvddl VDDL 0 PWL(0 0 {ramp} {vddl})\n"
+STEADY = "Vvdda VDDA 0 {vdd}\nVvddl VDDL 0 {vddl}\n"
+CIRCUIT = """* every ON follows VDDL
 Eon on_s 0 VDDL 0 1
 """ + "".join(f"Ron{n} on_s ON{n} 50\n" for n in range(8)) + """Xdut VDDA 0 VDDL VBG RANGE CT0 CT1 CT2 CT3
 + """ + " ".join(f"PT{n}_{b}" for n in range(8) for b in range(4)) + """
@@ -32,9 +32,9 @@ def deck(env, title, body, control):
 
 def main():
     env = environment()
-    body = CIRCUIT.format(ramp=RAMP_S, vdd=env["vdd"], vddl=env["vddl"])
+    body = RAMPS.format(ramp=RAMP_S, vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT
 
-    # Ramp every node from zero, step ceiling 20 ns
+    # Ramp the supplies together and every node from zero, step ceiling 20 ns
     control = f"tran 20n {STOP_S} 0 20n uic\nwrite startup.raw\n"
     run(env["folder"], "startup", deck(env, "start-up from zero", body, control))
     trace = read_raw(env["folder"] / "startup.raw")
@@ -43,7 +43,7 @@ def main():
 
     # Solve the operating point with the running state as nodeset
     nodeset = "".join(f".nodeset {name}={value:.9g}\n" for name, value in final.items())
-    dc_body = body.replace(f"PWL(0 0 {RAMP_S} {env['vdd']})", f"{env['vdd']}").replace(f"PWL(0 0 {RAMP_S} {env['vddl']})", f"{env['vddl']}")
+    dc_body = STEADY.format(vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT
     control = "op\n" + "".join(f"let current = i(vled{n})\necho \"point {n} $&current\"\n" for n in CHANNELS)
     output = run(env["folder"], "operating", deck(env, "operating point from the running state", dc_body + nodeset, control))
     target = {int(n): current for n, current in rows(output, "point")}

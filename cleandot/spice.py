@@ -32,12 +32,18 @@ def environment():
 def header(path, temp=None, vdd=None):
     """The corner's header, with its temperature and supply replaced where given."""
     lines = []
+    replaced = set()
     for line in Path(path).read_text().splitlines():
         if temp is not None and line.lower().startswith(".temp"):
             line = f".temp {temp}"
+            replaced.add("temp")
         if vdd is not None and re.match(r"\.param\s+vdd\s*=", line, re.IGNORECASE):
             line = f".param vdd={vdd}"
+            replaced.add("vdd")
         lines.append(line)
+    wanted = {name for name, value in (("temp", temp), ("vdd", vdd)) if value is not None}
+    if wanted - replaced:
+        raise SimulationError(f"{path}: no line sets {', '.join(sorted(wanted - replaced))}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,28 @@
+import pytest
+
+from cleandot.spice import SimulationError, header, rows
+
+
+def test_header_sets_temperature_and_supply(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* slow\n.include models.spice\n.temp 0\n.param vdd=3.0\n.param vddl=1.62\n")
+    text = header(path, temp=85, vdd=3.6)
+    assert ".temp 85\n" in text and ".param vdd=3.6\n" in text
+    assert ".param vddl=1.62\n" in text
+    assert ".temp 0" not in text and "vdd=3.0" not in text
+
+
+def test_header_without_the_line_fails(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* slow\n.param vdd=3.0\n")
+    with pytest.raises(SimulationError):
+        header(path, temp=27)
+
+
+def test_rows_read_numbers_and_fail_when_missing():
+    output = "code 0 1e-3 2e-3\nnoise\ncode 1 1.1e-3 2.1e-3\n"
+    assert rows(output, "code") == [[0.0, 1e-3, 2e-3], [1.0, 1.1e-3, 2.1e-3]]
+    with pytest.raises(SimulationError):
+        rows(output, "hold")
+    with pytest.raises(ValueError):
+        rows("code 0 abc\n", "code")
