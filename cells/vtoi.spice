@@ -2,6 +2,7 @@
 .subckt vtoi VDDA VSS VBG RANGE IREF0
 
 * range complement
+* RANGE is static, so minimum devices serve.
 XMINVP RANGEB RANGE VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINVN RANGEB RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -25,6 +26,7 @@ XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=163.4
 
 * range switches, force and sense
 * The sense switches carry no current, so their resistance never enters IR.
+* The force switch carries IR inside the loop, so its 4 um width only keeps its drop out of the pass device's headroom.
 XMFORCE TOP RANGE MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSENSEH SENSE RANGE MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSENSEL SENSE RANGEB TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -73,6 +75,7 @@ XQ2H VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT start-up
 * Without XMSTART the core stays at zero current in every corner.
+* Three long PMOS in series hold the pull-up near 1 uA, XMSU2 is wide enough to beat it, and XMSTART only has to inject a little.
 XMSU0 SUP0 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSUM SUP VSS SUP0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSU1 SU VSS SUP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
