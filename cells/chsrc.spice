@@ -1,27 +1,27 @@
 * CleanDot channel current source
 .subckt chsrc VDDA VSS VGP VCP PT0 PT1 PT2 PT3 ID
 
-* Main source, 109 units of W=30 L=2.5 (20 uA each)
+* Main source, 109 units of W=30 L=2.5 (20 uA each), each drawn as two 15 um fingers
 * The unit holds the master's sigma to about 1 % and Vdsat to 0.25 to 0.29 V for headroom.
 * The group is split in four because the model bins end at W=1010 um. The four draws add up to the mismatch of one 109-unit device.
-XMAIN0 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=840 l=2.5 nf=28 ad=243.6 as=243.6 pd=1696.24 ps=1696.24
-XMAIN1 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=810 l=2.5 nf=27 ad=234.9 as=234.9 pd=1635.66 ps=1635.66
-XMAIN2 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=810 l=2.5 nf=27 ad=234.9 as=234.9 pd=1635.66 ps=1635.66
-XMAIN3 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=810 l=2.5 nf=27 ad=234.9 as=234.9 pd=1635.66 ps=1635.66
+XMAIN0 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=840 l=2.5 nf=56 ad=336 as=336 pd=884.8 ps=884.8
+XMAIN1 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=810 l=2.5 nf=54 ad=324 as=324 pd=853.2 ps=853.2
+XMAIN2 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=810 l=2.5 nf=54 ad=324 as=324 pd=853.2 ps=853.2
+XMAIN3 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=810 l=2.5 nf=54 ad=324 as=324 pd=853.2 ps=853.2
 
 * Trim sources, 2, 4, 8 and 16 units (1.6 % a step)
-XTRIM0 X GATE0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.5 nf=2 ad=17.4 as=17.4 pd=121.16 ps=121.16
-XTRIM1 X GATE1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2.5 nf=4 ad=34.8 as=34.8 pd=242.32 ps=242.32
-XTRIM2 X GATE2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2.5 nf=8 ad=69.6 as=69.6 pd=484.64 ps=484.64
-XTRIM3 X GATE3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=480 l=2.5 nf=16 ad=139.2 as=139.2 pd=969.28 ps=969.28
+XTRIM0 X GATE0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=60 l=2.5 nf=4 ad=24 as=24 pd=63.2 ps=63.2
+XTRIM1 X GATE1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2.5 nf=8 ad=48 as=48 pd=126.4 ps=126.4
+XTRIM2 X GATE2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2.5 nf=16 ad=96 as=96 pd=252.8 ps=252.8
+XTRIM3 X GATE3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=480 l=2.5 nf=32 ad=192 as=192 pd=505.6 ps=505.6
 
-* Shared cascode, 125 units of W=20 L=0.5 in five parts
+* Shared cascode, 125 units of W=20 L=0.5 in five parts, one 20 um finger a unit
 * The master's current density at code 8 and Vdsat near 0.15 V. The short length keeps ID near 2.3 pF.
-XCASC0 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=145 as=145 pd=1014.5 ps=1014.5
-XCASC1 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=145 as=145 pd=1014.5 ps=1014.5
-XCASC2 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=145 as=145 pd=1014.5 ps=1014.5
-XCASC3 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=145 as=145 pd=1014.5 ps=1014.5
-XCASC4 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=145 as=145 pd=1014.5 ps=1014.5
+XCASC0 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC1 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC2 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC3 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC4 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
 
 * Trim gate switches, minimum size because they carry no DC current
 * A transmission gate ties the gate to VGP and a PMOS parks it at VDDA.

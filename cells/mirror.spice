@@ -1,14 +1,14 @@
 * CleanDot mirror master and cascode bias
 .subckt mirror VDDA VSS IREF VGP VCP
 
-* Master, one unit of the channel sources
-XMASTER XM VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* One cascode unit, the current density of a channel cascode at code 8
-XMCASC IREF VCP XM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Master, four units of the channel sources (80 uA), drawn as eight 15 um fingers
+XMASTER XM VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2.5 nf=8 ad=48 as=48 pd=126.4 ps=126.4
+* Four cascode units, the current density of a channel cascode at code 8
+XMCASC IREF VCP XM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=28 as=28 pd=82.8 ps=82.8
 
-* Diode link from the master drain to VGP, about 1 kohm
-* It carries no DC current. The diode loop stays overdamped up to about 3 Mohm.
-XLINK IREF VGP VSS sky130_fd_pr__res_high_po_2p85 l=10
+* Diode tie from the cascode drain to VGP, a two-square met1 link of 0.25 ohm
+* A kit resistor is needed because SPICE cannot join two ports without an element.
+RTIE IREF VGP sky130_fd_pr__res_generic_m1 w=0.5 l=1
 
 * Cascode bias current, half a unit copied from VGP (10 uA)
 XBIASP NB VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
