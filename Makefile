@@ -7,7 +7,7 @@ SIM := PATH=$(CURDIR)/.venv/bin:$$PATH $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice
 
-.PHONY: all venv netlists seq test typ line signoff clean
+.PHONY: all venv netlists seq test typ line signoff layout pex clean
 
 all: netlists seq
 
@@ -43,6 +43,16 @@ typ: venv seq
 
 line: venv seq
 	$(SIM) line --corner tt
+
+# Drawn core and its sign-off on Magic's extraction
+# The venv has no klayout module, so the layout runs on the tools' Python.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout:
+	$(KLAYOUT_PYTHON) scripts/layout_core.py
+
+pex: venv layout
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(SIGNOFF) run signoff/core.toml -j 2
 
 signoff: venv seq
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(SIGNOFF) run $(CONFIG)
