@@ -410,17 +410,29 @@ def picture(canvas, placed, path):
     import zlib
     import klayout.lay as lay
 
-    shades = [("dummy", "#9a9a9a"), ("master", "#d62728"), ("main0", "#1f5fbf"), ("bit0", "#7fb2ff"),
-              ("main1", "#e07b00"), ("bit1", "#ffc46b")]
-    index = {name: canvas.layout.layer(200 + k, 0) for k, (name, _) in enumerate(shades)}
+    shades = [("dummy", "#9a9a9a", "dummy"), ("master", "#d62728", "master"), ("main0", "#1f5fbf", "channel 0 main"),
+              ("bit0", "#7fb2ff", "channel 0 trim"), ("main1", "#e07b00", "channel 1 main"), ("bit1", "#ffc46b", "channel 1 trim")]
+    index = {name: canvas.layout.layer(200 + k, 0) for k, (name, _, _) in enumerate(shades)}
     for group, x1, y1, x2, y2 in placed:
         canvas.cell.shapes(index[group.split("_")[0]]).insert(db.Box(grid(x1), grid(y1), grid(x2), grid(y2)))
+
+    # Legend to the right of the core, its texts held in the frame by a box that is not shown
+    box = canvas.cell.dbbox()
+    legend = canvas.layout.layer(210, 0)
+    for k, (name, _, title) in enumerate(shades):
+        x, y = box.right + 8.0, box.top - 20.0 - 12.0 * k
+        canvas.cell.shapes(index[name]).insert(db.Box(grid(x), grid(y), grid(x + 8.0), grid(y + 8.0)))
+        text = db.Text(title, db.Trans(grid(x + 11.0), grid(y + 2.0)))
+        text.size = grid(5.0)
+        canvas.cell.shapes(legend).insert(text)
+        canvas.cell.shapes(canvas.layout.layer(211, 0)).insert(db.Box(grid(x), grid(y), grid(x + 80.0), grid(y + 8.0)))
+
     view = lay.LayoutView()
     view.show_layout(canvas.layout, False)
     view.clear_layers()
-    styles = [("64/20", "#3a7d3a", False), ("71/20", "#a0a0ff", False), ("89/44", "#c040c0", False), ("69/20", "#404040", False)]
-    styles += [(f"{200 + k}/0", colour, True) for k, (_, colour) in enumerate(shades)]
-    styles += [(f"{text[0]}/{text[1]}", "#000000", False) for text, _ in LABELS.values()]
+    styles = [(f"{200 + k}/0", colour, True) for k, (_, colour, _) in enumerate(shades)]
+    styles += [("64/20", "#3a7d3a", False), ("71/20", "#a0a0ff", False), ("89/44", "#c040c0", False), ("69/20", "#404040", False)]
+    styles += [(f"{text[0]}/{text[1]}", "#000000", False) for text, _ in LABELS.values()] + [("210/0", "#000000", False)]
     for source, colour, fill in styles:
         node = lay.LayerPropertiesNode()
         node.source = source
@@ -435,7 +447,7 @@ def picture(canvas, placed, path):
     view.max_hier()
     view.zoom_fit()
     box = canvas.cell.dbbox()
-    width = 1400
+    width = 1600
     view.save_image(path, width, int(width * box.height() / box.width()))
 
     # Say in the file which script drew it
@@ -646,7 +658,7 @@ def draw_rings(canvas, plan):
         tap_strip(canvas, x1, y1, x2, y2, "p")
         canvas.cuts("mcon", x1, y1, x2, y2, 0.2, 0.2)
         canvas.box("met1", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
-    canvas.label("met1", "VSS", right - 12.0, 0.9, right - 0.9, 1.7)
+    canvas.label("met1", "VSS", right - 40.0, 0.9, right - 20.0, 1.7)
 
 
 def draw_ports(canvas, plan):
