@@ -9,13 +9,13 @@ GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixt
 
 .PHONY: all venv netlists seq test typ line signoff layout pex clean
 
-all: netlists seq
+all: netlists seq layout
 
 venv: .venv/bin/pytest
 
 .venv/bin/pytest: pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet -e '.[test]'
+	.venv/bin/pip install --quiet -e '.[test,layout]'
 	touch $@
 
 # Regular netlists, fixtures and stimulus typed out by scripts
@@ -37,24 +37,21 @@ build/seq/seq.spice: build/seq/seq.json scripts/seq_netlist.py
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-typ: venv seq
+typ: venv seq layout
 	$(SIM) typ --corner tt
 	@cat build/signoff/cleandot.sim.typ/spec/typ/tt/post.log
 
-line: venv seq
+line: venv seq layout
 	$(SIM) line --corner tt
 
 # Drawn core and its sign-off on Magic's extraction
-# The venv has no klayout module, so the layout runs on the tools' Python.
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-
-layout:
-	$(KLAYOUT_PYTHON) scripts/layout_core.py
+layout: venv
+	$(PYTHON) scripts/layout_core.py
 
 pex: venv layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(SIGNOFF) run signoff/core.toml -j 2
 
-signoff: venv seq
+signoff: venv seq layout
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(SIGNOFF) run $(CONFIG)
 
 clean:
