@@ -1,18 +1,28 @@
 """Start-up bench: supplies ramp from zero, channel current against the operating point of the same netlist."""
 
-from pathlib import Path
+import sys
 
-from cleandot.measure import read_raw, settle_time
-from cleandot.spice import environment, header, rows, run
+from cleandot import NOMINAL_A
+from cleandot.measure import read_raw, settle_time, target_errors
+from cleandot.spice import deck, environment, rows, run
 
-ROOT = Path.cwd()
 RAMP_S = 10e-6
 STOP_S = 60e-6
 VDD_MIN = 3.0
 VDDL_MIN = 1.62
 TOLERANCE = 0.01
+TARGET_LIMIT_PCT = 25.0
 CHANNELS = (0, 1)
 FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benches/fixture/leds.spice"]
+
+# Intended state of the reference chain, the same at every corner within about 50 mV: the loop
+# holds SENSE at VBG, and the diodes of the op-amp bias and the PTAT sinks each carry current.
+# Never seed from the ramp's end, because a stuck state is a DC solution too.
+INTENDED = {
+    "xdut.xvtoi.sense": 1.23,
+    "xdut.xvtoi.vnp": 1.2,
+    "xdut.xvtoi.xopamp.nb1": 1.05,
+}
 
 RAMPS = "Vvdda VDDA 0 PWL(0 0 {ramp} {vdd})\nVvddl VDDL 0 PWL(0 0 {ramp} {vddl})\n"
 STEADY = "Vvdda VDDA 0 {vdd}\nVvddl VDDL 0 {vddl}\n"
@@ -24,29 +34,39 @@ Eon on_s 0 VDDL 0 1
 """
 
 
-def deck(env, title, body, control):
-    includes = "".join(f".include {ROOT / path}\n" for path in FIXTURES)
-    return (f"{title}\n" + header(env["header"]) + f".include {env['netlist']}\n" + includes + body
-            + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+def operating_point(env):
+    """Channel currents of the DC operating point solved from the intended state."""
+    nodeset = "".join(f".nodeset v({node})={value}\n" for node, value in INTENDED.items())
+    body = STEADY.format(vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT + nodeset
+    # print the seeded nodes too, so a node that no longer exists stops the run
+    control = "op\n" + "".join(f"print v({node})\n" for node in INTENDED)
+    control += "".join(f"let current = i(vled{n})\necho \"point {n} $&current\"\n" for n in CHANNELS)
+    output = run(env["folder"], "operating", deck(env, "operating point from the intended state", FIXTURES, body, control))
+    return {int(n): current for n, current in rows(output, "point")}
 
 
 def main():
     env = environment()
-    body = RAMPS.format(ramp=RAMP_S, vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT
+    nominal = NOMINAL_A["high" if env["range_hi"] else "low"]
+
+    # Solve the target and check that it is the running state
+    target = operating_point(env)
+    if sorted(target) != list(CHANNELS):
+        raise SystemExit(f"operating point gave channels {sorted(target)}")
+    for n in CHANNELS:
+        print(f"channel {n}: operating point {target[n] * 1e3:.5f} mA")
+    try:
+        target_errors([target[n] for n in CHANNELS], nominal, TARGET_LIMIT_PCT)
+    except ValueError as problem:
+        print(f"no target to settle to: {problem}")
+        sys.exit(1)
 
     # Ramp the supplies together and every node from zero, step ceiling 20 ns
+    body = RAMPS.format(ramp=RAMP_S, vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT
     control = f"tran 20n {STOP_S} 0 20n uic\nwrite startup.raw\n"
-    run(env["folder"], "startup", deck(env, "start-up from zero", body, control))
+    run(env["folder"], "startup", deck(env, "start-up from zero", FIXTURES, body, control))
     trace = read_raw(env["folder"] / "startup.raw")
-    final = {name: values[-1] for name, values in trace.items() if name.startswith("v(") and "#" not in name}
-    print(f"ran {len(trace['time'])} points, {len(final)} node voltages at the end")
-
-    # Solve the operating point with the running state as nodeset
-    nodeset = "".join(f".nodeset {name}={value:.9g}\n" for name, value in final.items())
-    dc_body = STEADY.format(vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT
-    control = "op\n" + "".join(f"let current = i(vled{n})\necho \"point {n} $&current\"\n" for n in CHANNELS)
-    output = run(env["folder"], "operating", deck(env, "operating point from the running state", dc_body + nodeset, control))
-    target = {int(n): current for n, current in rows(output, "point")}
+    print(f"ran {len(trace['time'])} points to {trace['time'][-1] * 1e6:.1f} us")
 
     # Settle time after both supplies reach their minimum
     start = max(RAMP_S * VDD_MIN / env["vdd"], RAMP_S * VDDL_MIN / env["vddl"])
@@ -54,7 +74,7 @@ def main():
     for n in CHANNELS:
         current = trace[f"i(vled{n})"]
         settle = settle_time(trace["time"], current, target[n], TOLERANCE, start)
-        print(f"channel {n}: operating point {target[n] * 1e3:.5f} mA, end of run {current[-1] * 1e3:.5f} mA, "
+        print(f"channel {n}: end of run {current[-1] * 1e3:.5f} mA, "
               + (f"within 1 % after {settle * 1e6:.3f} us" if settle is not None else "never within 1 %"))
         times.append(settle)
     if None not in times:

@@ -1,25 +1,14 @@
 """Chip trim bench: code sweep at 27 C and 3.3 V, trim, then the trimmed code over supply and temperature."""
 
-import subprocess
-import sys
-from pathlib import Path
-
 from cleandot import NOMINAL_A
 from cleandot.measure import dac_figures, error_pct, signed_worst
-from cleandot.spice import environment, header, rows, run
+from cleandot.spice import chip_code, deck, environment, rows, run
 
-ROOT = Path.cwd()
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 HOLD_VDD = (3.0, 3.3, 3.6)
 HOLD_TEMP = (0, 27, 85)
 FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benches/fixture/leds.spice", "benches/fixture/dc.spice"]
-
-
-def deck(env, title, temp, vdd, control):
-    includes = "".join(f".include {ROOT / path}\n" for path in FIXTURES)
-    return (f"{title}\n" + header(env["header"], temp=temp, vdd=vdd) + f".include {env['netlist']}\n" + includes
-            + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
 
 
 def sweep_control():
@@ -56,7 +45,7 @@ def main():
     nominal = NOMINAL_A[range_name]
 
     # Sweep the chip code at the trim condition
-    output = run(env["folder"], "sweep", deck(env, "chip code sweep", TRIM_TEMP, TRIM_VDD, sweep_control()))
+    output = run(env["folder"], "sweep", deck(env, "chip code sweep", FIXTURES, "", sweep_control(), temp=TRIM_TEMP, vdd=TRIM_VDD))
     sweep = sorted(rows(output, "code"))
     if [int(code) for code, *_ in sweep] != list(range(16)):
         raise SystemExit(f"sweep gave codes {[code for code, *_ in sweep]}")
@@ -67,16 +56,14 @@ def main():
 
     # Trim on channel 0 at codes 8 and 8
     measured = sweep[8][1]
-    answer = subprocess.run([sys.executable, "-m", "cleandot.trim", "chip", "--measured", repr(measured), "--range", range_name],
-                            capture_output=True, text=True, check=True)
-    code = int(answer.stdout.strip())
+    code = chip_code(measured, range_name)
     print(f"trim: {measured * 1e3:.5f} mA at code 8 gives chip code {code}")
     print(f"chip_code = {code}")
 
     # Hold the code over supply and temperature
     errors = []
     for temp in HOLD_TEMP:
-        output = run(env["folder"], f"hold_{temp}", deck(env, f"trimmed code at {temp} C", temp, TRIM_VDD, hold_control(code)))
+        output = run(env["folder"], f"hold_{temp}", deck(env, f"trimmed code at {temp} C", FIXTURES, "", hold_control(code), temp=temp, vdd=TRIM_VDD))
         for supply, first, second in rows(output, "hold"):
             print(f"hold {supply:.1f} V {temp:3d} C: {first * 1e3:.5f} mA, {second * 1e3:.5f} mA")
             errors += [error_pct(first, nominal), error_pct(second, nominal)]

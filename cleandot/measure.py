@@ -89,6 +89,29 @@ def dac_figures(currents, mid=8):
     }
 
 
+def regulation_pct(volts, currents, middle):
+    """Largest minus smallest current over a sweep, against the current at the middle point, in %."""
+    volts = np.asarray(list(volts), dtype=float)
+    currents = np.asarray(list(currents), dtype=float)
+    if volts.size < 2 or volts.size != currents.size or not np.all(np.isfinite(currents)):
+        raise ValueError(f"{currents.size} currents for {volts.size} sweep points")
+    at_middle = np.isclose(volts, middle, atol=1e-6)
+    if at_middle.sum() != 1:
+        raise ValueError(f"the sweep holds {at_middle.sum()} points at {middle} V")
+    return float(100.0 * (currents.max() - currents.min()) / currents[at_middle][0])
+
+
+def target_errors(targets, nominal, limit_pct):
+    """Error of each operating-point current from nominal, in %; a current beyond the limit raises."""
+    errors = [error_pct(target, nominal) for target in targets]
+    if not errors:
+        raise ValueError("no operating-point currents")
+    worst = signed_worst(errors)
+    if not abs(worst) <= limit_pct:
+        raise ValueError(f"operating point {worst:+.2f} % from nominal, beyond {limit_pct:g} %")
+    return errors
+
+
 def settle_time(time, value, target, tolerance, start):
     """Time after start from which value stays within tolerance of target, or None if it ends outside."""
     time = np.asarray(time, dtype=float)

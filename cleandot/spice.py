@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -45,6 +46,25 @@ def header(path, temp=None, vdd=None):
     if wanted - replaced:
         raise SimulationError(f"{path}: no line sets {', '.join(sorted(wanted - replaced))}")
     return "\n".join(lines) + "\n"
+
+
+def deck(env, title, fixtures, body, control, temp=None, vdd=None):
+    """One deck on the corner's header, the netlist under test and the bench fixtures."""
+    includes = "".join(f".include {Path.cwd() / path}\n" for path in fixtures)
+    return (f"{title}\n" + header(env["header"], temp=temp, vdd=vdd) + f".include {env['netlist']}\n" + includes + body
+            + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+
+
+def chip_code(measured, range_name):
+    """Chip trim code that python -m cleandot.trim chip gives for a current measured at codes 8 and 8."""
+    answer = subprocess.run([sys.executable, "-m", "cleandot.trim", "chip", "--measured", repr(measured), "--range", range_name],
+                            capture_output=True, text=True)
+    if answer.returncode != 0:
+        raise SimulationError(f"cleandot.trim chip exited {answer.returncode}: {answer.stderr.strip()}")
+    lines = [line.strip() for line in answer.stdout.splitlines() if line.strip()]
+    if not lines or not re.fullmatch(r"\d+", lines[0]) or not 0 <= int(lines[0]) <= 15:
+        raise SimulationError(f"cleandot.trim chip printed no code from 0 to 15 on its first line: {answer.stdout!r}")
+    return int(lines[0])
 
 
 def run(folder, name, text, timeout=1800):

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from cleandot.measure import (average, channel_sigma_pct, dac_figures, error_pct, integral, read_raw, read_wrdata,
-                              settle_time, signed_worst, spread_pct)
+                              regulation_pct, settle_time, signed_worst, spread_pct, target_errors)
 
 
 def test_integral_of_a_pulse():
@@ -111,3 +111,37 @@ def test_read_raw(tmp_path):
     path.write_text("Title: t\nNo. Variables: 2\n")
     with pytest.raises(ValueError):
         read_raw(path)
+
+
+def test_target_errors_pass_a_running_state():
+    assert target_errors([2.4e-3, 2.6e-3], 2.5e-3, 25.0) == pytest.approx([-4.0, 4.0])
+
+
+@pytest.mark.parametrize("targets", [[2.5e-3, 1e-6], [1e-6, 2.5e-3], [2.5e-3, 3.2e-3], [3.2e-3, 2.5e-3]])
+def test_target_errors_reject_a_stuck_state_in_either_order(targets):
+    with pytest.raises(ValueError):
+        target_errors(targets, 2.5e-3, 25.0)
+
+
+@pytest.mark.parametrize("targets", [[], [float("nan")]])
+def test_target_errors_reject_garbled_input(targets):
+    with pytest.raises(ValueError):
+        target_errors(targets, 2.5e-3, 25.0)
+
+
+def test_regulation_of_a_sloped_source():
+    volts = [1.2, 1.45, 1.7]
+    assert regulation_pct(volts, [2.51e-3, 2.50e-3, 2.49e-3], 1.45) == pytest.approx(0.8)
+    assert regulation_pct(volts, [2.49e-3, 2.50e-3, 2.51e-3], 1.45) == pytest.approx(0.8)
+
+
+def test_regulation_sees_a_dip_inside_the_sweep():
+    assert regulation_pct([1.2, 1.45, 1.7], [2.5e-3, 2.5e-3, 2.0e-3], 1.45) == pytest.approx(20.0)
+    assert regulation_pct([1.2, 1.45, 1.7], [2.0e-3, 2.5e-3, 2.5e-3], 1.45) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("volts, currents", [([1.2, 1.7], [2.5e-3, 2.5e-3]), ([1.2, 1.45], [2.5e-3]),
+                                             ([1.2, 1.45, 1.7], [2.5e-3, float("nan"), 2.5e-3])])
+def test_regulation_rejects_garbled_sweeps(volts, currents):
+    with pytest.raises(ValueError):
+        regulation_pct(volts, currents, 1.45)

@@ -1,6 +1,9 @@
+import subprocess
+
 import pytest
 
-from cleandot.spice import SimulationError, header, rows
+from cleandot import spice
+from cleandot.spice import SimulationError, chip_code, header, rows
 
 
 def test_header_sets_temperature_and_supply(tmp_path):
@@ -26,3 +29,16 @@ def test_rows_read_numbers_and_fail_when_missing():
         rows(output, "hold")
     with pytest.raises(ValueError):
         rows("code 0 abc\n", "code")
+
+
+def test_chip_code_comes_from_the_trim_module():
+    assert 0 <= chip_code(2.5e-3, "high") <= 15
+    with pytest.raises(SimulationError):
+        chip_code(float("nan"), "high")
+
+
+@pytest.mark.parametrize("stdout", ["", "twelve\n", "16\n", "residual 0.4 %\n12\n"])
+def test_chip_code_rejects_a_garbled_answer(monkeypatch, stdout):
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout, ""))
+    with pytest.raises(SimulationError):
+        chip_code(2.5e-3, "high")

@@ -1,0 +1,66 @@
+"""LED regulation bench: current against the LED source at the chip code that trims the corner."""
+
+from cleandot.measure import regulation_pct
+from cleandot.spice import chip_code, deck, environment, rows, run
+
+TRIM_TEMP = 27
+TRIM_VDD = 3.3
+PIXEL_CODES = (8, 15)
+LED_VOLTS = [round(1.2 + 0.05 * step, 3) for step in range(11)]
+MIDDLE_VOLTS = 1.45
+CHANNELS = (0, 1)
+FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benches/fixture/leds.spice", "benches/fixture/dc.spice"]
+
+
+def trim_control():
+    return "op\n" + "".join(f"let current = i(vled{n})\necho \"trim {n} $&current\"\n" for n in CHANNELS)
+
+
+def sweep_control(code):
+    volts = " ".join(str(v) for v in LED_VOLTS)
+    currents = " ".join(f"$&current{n}" for n in CHANNELS)
+    lets = "".join(f"  let current{n} = i(vled{n})\n" for n in CHANNELS)
+    text = f"alterparam ct = {code}\n"
+    for pixel in PIXEL_CODES:
+        text += f"""alterparam pt = {pixel}
+foreach source {volts}
+  alterparam vled = $source
+  reset
+  op
+{lets}  echo "sweep {pixel} $source {currents}"
+end
+"""
+    return text
+
+
+def main():
+    env = environment()
+    range_name = "high" if env["range_hi"] else "low"
+
+    # Trim on channel 0 at codes 8 and 8, 27 C and 3.3 V
+    output = run(env["folder"], "trim", deck(env, "current at codes 8 and 8", FIXTURES, "", trim_control(), temp=TRIM_TEMP, vdd=TRIM_VDD))
+    measured = {int(n): current for n, current in rows(output, "trim")}
+    code = chip_code(measured[0], range_name)
+    print(f"trim: {measured[0] * 1e3:.5f} mA at codes 8 and 8 gives chip code {code}")
+    print(f"chip_code = {code}")
+
+    # Sweep the LED source at the corner's supply and temperature
+    output = run(env["folder"], "sweep", deck(env, "current against LED voltage", FIXTURES, "", sweep_control(code)))
+    sweep = rows(output, "sweep")
+    if len(sweep) != len(PIXEL_CODES) * len(LED_VOLTS):
+        raise SystemExit(f"{len(sweep)} sweep points, expected {len(PIXEL_CODES) * len(LED_VOLTS)}")
+
+    # Change over the sweep against the current at 1.45 V
+    for pixel in PIXEL_CODES:
+        points = [row for row in sweep if int(row[0]) == pixel]
+        volts = [row[1] for row in points]
+        for index, n in enumerate(CHANNELS):
+            currents = [row[2 + index] for row in points]
+            change = regulation_pct(volts, currents, MIDDLE_VOLTS)
+            print(f"pixel code {pixel:2d} channel {n}: {min(currents) * 1e3:.5f} to {max(currents) * 1e3:.5f} mA "
+                  f"over {volts[0]:.2f} to {volts[-1]:.2f} V")
+            print(f"change_pct = {change:.4f}")
+
+
+if __name__ == "__main__":
+    main()
