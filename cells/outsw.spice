@@ -20,7 +20,16 @@ XHOLD LSB DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XDETD DETS DETS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drops a threshold, nA when VDDL is up
 XDETP DET VDDL DETS VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ off once VDDL is above VDDA minus two thresholds
 XDETN DET VDDL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds DET low against the long pull-up
-XCLAMP OUT DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the charge that the VDDA ramp couples into OUT, tens of uA at most
+XCLAMP OUT DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds OUT down while VDDL is absent, tens of uA at most
+
+* OUT bleed while the switch is off
+* The VDDA ramp couples about 0.5 pF of the switch's gate overlap and drain junction into OUT, 1.2 pC into the LED
+* at fast with VDDL already up. GOUT follows VDDA whenever the switch is off, so the stack sinks that charge in
+* either supply order and turns off with the switch.
+XBLD1 OUT GOUT BLD1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ four in series sink about 1 uA while off, 0.1 % of a low-range level-1 window
+XBLD2 BLD1 GOUT BLD2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+XBLD3 BLD2 GOUT BLD3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same
+XBLD4 BLD3 GOUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same, 0.1 pF on GOUT in all
 
 * shifter output inverters
 XIANA XA LSA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the 40 um NOR inputs
