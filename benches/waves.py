@@ -1,20 +1,12 @@
 """Figures of the line and typ runs, read from the waveforms that the deck wrote."""
 
 import os
-import re
 import sys
 
 from cleandot import stimulus
 from cleandot.exposure import excursion, figures, supply_overhead
 from cleandot.measure import read_wrdata
-
-
-def analysis_seconds(log_path):
-    with open(log_path) as handle:
-        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
-    if not found:
-        raise SystemExit(f"{log_path}: no analysis time reported")
-    return float(found[-1])
+from cleandot.spice import analysis_seconds
 
 
 def main(name):
@@ -25,9 +17,11 @@ def main(name):
 
     # Charge and current
     level_one = (1, 0) if name == "line" else None
-    result, dc, charges, errors = figures(data, schedule, level_one)
+    result, dc, charges, errors, off = figures(data, schedule, level_one)
     for channel, current in enumerate(dc):
         print(f"idc{channel}_ma = {current * 1e3:.5f}")
+    for channel, charge in enumerate(off):
+        print(f"channel {channel}: charge outside the pulse windows {charge:.4f} % of level 1")
     for (line, channel, level, charge), (*_, error) in zip(charges, errors):
         print(f"line {line + 1} channel {channel} level {level:2d}: charge {charge * 1e12:8.3f} pC, error {error:+.3f} %")
 

@@ -1,5 +1,7 @@
 """Charge and DC-current figures of a whole-driver run."""
 
+import numpy as np
+
 from cleandot import CLOCK_S
 from cleandot.measure import average, error_pct, integral, signed_worst, spread_pct
 
@@ -11,6 +13,57 @@ def pulse_window(schedule, line, level):
     """Window that holds one pulse and its decaying tail."""
     start = schedule.strobe_time(line)
     return start - LEAD_S, start + level * CLOCK_S + TAIL_S
+
+
+def gaps(windows, start, stop):
+    """Parts of start to stop that no window covers."""
+    result = []
+    cursor = start
+    for low, high in sorted(windows):
+        if low > cursor:
+            result.append((cursor, min(low, stop)))
+        cursor = max(cursor, high)
+        if cursor >= stop:
+            break
+    if cursor < stop:
+        result.append((cursor, stop))
+    return [(low, high) for low, high in result if high > low]
+
+
+def outside_charge(time, current, windows, start):
+    """Forward charge from start to the end of the run that falls outside every window."""
+    time = np.asarray(time, dtype=float)
+    forward = np.maximum(np.asarray(current, dtype=float), 0.0)
+    if not np.all(np.isfinite(forward)):
+        raise ValueError("non-finite current")
+    if not time[0] <= start < time[-1]:
+        raise ValueError(f"start {start} lies outside the run {time[0]} to {time[-1]}")
+    return sum(integral(time, forward, low, high) for low, high in gaps(windows, start, float(time[-1])))
+
+
+def off_charges(time, currents, schedule, dc):
+    """Each channel's charge outside its pulse windows after the first strobe, in % of a level-1 charge."""
+    result = []
+    for channel, current in enumerate(currents):
+        windows = [pulse_window(schedule, index, line.levels[channel]) for index, line in enumerate(schedule.lines)]
+        charge = outside_charge(time, current, windows, schedule.strobe_time(0))
+        result.append(100.0 * charge / (dc[channel] * CLOCK_S))
+    return result
+
+
+def pulse_errors(time, currents, dc, pulses):
+    """Error of each bench-driven pulse's charge on each channel against level times DC current times the clock period, in %."""
+    if len(currents) != len(dc):
+        raise ValueError(f"{len(currents)} currents for {len(dc)} operating points")
+    levels = [level for _, level in pulses]
+    if len(set(levels)) != len(levels):
+        raise ValueError(f"levels {levels} repeat")
+    result = {}
+    for start, level in pulses:
+        stop = start + level * CLOCK_S
+        result[level] = [error_pct(integral(time, current, start - LEAD_S, stop + TAIL_S), level * reference * CLOCK_S)
+                         for current, reference in zip(currents, dc)]
+    return result
 
 
 def dc_currents(time, currents, schedule):
@@ -49,10 +102,12 @@ def figures(data, schedule, level_one=None):
     dc = dc_currents(time, currents, schedule)
     charges = pulse_charges(time, currents, schedule)
     errors = charge_errors(charges, dc)
+    off = off_charges(time, currents, schedule, dc)
     result = {
         "q_err_pct": signed_worst(error for *_, error in errors),
         "idc_err_pct": signed_worst(error_pct(current, nominal) for current in dc),
         "idc_spread_pct": spread_pct(dc),
+        "off_charge_pct": max(off),
     }
     if level_one is not None:
         line, channel = level_one
@@ -60,7 +115,7 @@ def figures(data, schedule, level_one=None):
         if len(matches) != 1 or schedule.lines[line].levels[channel] != 1:
             raise ValueError(f"line {line} channel {channel} holds no level-1 pulse")
         result["q1_err_pct"] = matches[0]
-    return result, dc, charges, errors
+    return result, dc, charges, errors, off
 
 
 def supply_overhead(data, schedule, line, first_count, last_count):

@@ -95,3 +95,12 @@ def rows(output, tag):
     if not result:
         raise SimulationError(f"no '{tag}' lines in the output")
     return result
+
+
+def analysis_seconds(log_path):
+    """ngspice's last reported analysis time in a log."""
+    with open(log_path) as handle:
+        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise SimulationError(f"{log_path}: no analysis time reported")
+    return float(found[-1])

@@ -59,6 +59,10 @@ LINE = plan("line", [[16] * 8, [1, 2, 5, 8, 11, 13, 15, 3]])
 TYP = plan("typ", [[n + 1 for n in range(8)], [n + 9 for n in range(8)]])
 SCHEDULES = {"line": LINE, "typ": TYP}
 
+# Pulse bench: every ON driven together from the bench, level 1 and then level 16
+PULSES = [(200e-9, 1), (600e-9, 16)]
+PULSE_STOP_S = 2500e-9
+
 
 def _pwl(points, vddl):
     text = " ".join(f"{t * 1e9:.3f}n {'{' + str(level) + '*vddl}' if level else '0'}" for t, level in points)
@@ -114,7 +118,33 @@ def spice(schedule):
     return "\n".join(lines) + "\n"
 
 
+def pulse_spice(pulses=PULSES, stop=PULSE_STOP_S):
+    """Source of the pulse bench that drives every ON through its own 50 ohm, high for the operating point."""
+    changes = []
+    ready = EDGE_S
+    for start, level in pulses:
+        if not 1 <= level <= 16:
+            raise ValueError(f"level {level} outside 1 to 16")
+        if start < ready:
+            raise ValueError(f"pulse at {start} starts before the one ahead of it has ended")
+        ready = start + level * CLOCK_S + EDGE_S
+        changes += [(start - EDGE_S / 2, 1), (start + level * CLOCK_S - EDGE_S / 2, 0)]
+    if ready > stop:
+        raise ValueError(f"pulses {pulses} run past {stop}")
+    points = _levels_to_points(changes, stop)
+    lines = [
+        "* ON drive of the pulse bench, written by python -m cleandot.stimulus from cleandot/stimulus.py",
+        f".param tstop={stop * 1e9:.1f}n",
+        f"Von on_s 0 dc {{vddl}} {_pwl(points, 'vddl')}",
+    ]
+    lines += [f"Ron{n} on_s ON{n} {SOURCE_OHM}" for n in range(8)]
+    return "\n".join(lines) + "\n"
+
+
 def main():
+    with open("benches/stimulus_pulse.spice", "w") as handle:
+        handle.write(pulse_spice())
+    print(f"wrote benches/stimulus_pulse.spice: ON rises at {[round(start * 1e9) for start, _ in PULSES]} ns, stop {PULSE_STOP_S * 1e9:.0f} ns")
     for name, schedule in SCHEDULES.items():
         path = f"benches/stimulus_{name}.spice"
         with open(path, "w") as handle:

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from cleandot import CLOCK_S, stimulus
-from cleandot.exposure import dc_currents, excursion, figures, supply_overhead
+from cleandot.exposure import (dc_currents, excursion, figures, gaps, off_charges, outside_charge, pulse_errors,
+                                supply_overhead)
+from cleandot.measure import signed_worst
 
 STEP = 0.25e-9
 
@@ -79,3 +81,108 @@ def test_excursion_keeps_its_sign():
     dip = base - np.where((time > 500e-9) & (time < 520e-9), 0.05, 0.0)
     assert excursion(time, dip, 500e-9) == pytest.approx(-0.05)
     assert excursion(time, 4 - dip, 500e-9) == pytest.approx(0.05)
+
+
+def test_gaps_between_windows():
+    assert gaps([(2, 3), (5, 6)], 0, 10) == [(0, 2), (3, 5), (6, 10)]
+    assert gaps([(5, 6), (-1, 1), (0.5, 2)], 0, 10) == [(2, 5), (6, 10)]
+    assert gaps([(0, 10)], 1, 9) == []
+
+
+def test_ideal_pulses_leave_no_charge_outside():
+    result, *_, off = figures(waves(stimulus.TYP, [2.5e-3] * 8), stimulus.TYP)
+    assert off == pytest.approx([0.0] * 8, abs=1e-9)
+    assert result["off_charge_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_leak_while_off_shows():
+    # 4 % of the current flowing while the switch should steer to the dump
+    data = waves(stimulus.LINE, [2.5e-3] * 8)
+    time = data["time"]
+    data["i(vled3)"] = np.where(data["i(vled3)"] > 0, data["i(vled3)"], 0.04 * 2.5e-3)
+    dc = [2.5e-3] * 8
+    windows = [(stimulus.LINE.strobe_time(i) - 20e-9, stimulus.LINE.strobe_time(i) + level * CLOCK_S + 80e-9)
+               for i, level in enumerate(line.levels[3] for line in stimulus.LINE.lines)]
+    outside = time[-1] - stimulus.LINE.strobe_time(0) - sum(high - low for low, high in windows) + 20e-9
+    off = off_charges(time, [data[f"i(vled{n})"] for n in range(8)], stimulus.LINE, dc)
+    assert off[3] == pytest.approx(4.0 * outside / CLOCK_S, rel=0.01)
+    assert max(off) == off[3] and off[2] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_stray_pulse_counts_in_either_channel():
+    for channel, other in ((0, 7), (7, 0)):
+        data = waves(stimulus.LINE, [2.5e-3] * 8)
+        time = data["time"]
+        stray = (time > 3500e-9) & (time < 3505e-9)
+        data[f"i(vled{channel})"] = np.where(stray, 2.5e-3, data[f"i(vled{channel})"])
+        result, *_, off = figures(data, stimulus.LINE)
+        assert off[channel] == pytest.approx(5.0, rel=0.05)
+        assert off[other] == pytest.approx(0.0, abs=1e-9)
+        assert result["off_charge_pct"] == pytest.approx(5.0, rel=0.05)
+
+
+def test_charge_before_the_first_strobe_is_not_counted():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.where(time < 200e-9, 1e-3, 0.0)
+    assert outside_charge(time, current, [], 300e-9) == 0.0
+    assert outside_charge(time, current, [], 100e-9) == pytest.approx(1e-10, rel=0.01)
+
+
+def test_reverse_current_does_not_cancel_a_leak():
+    time = np.linspace(0, 1e-6, 1001)
+    current = np.where(time < 500e-9, 1e-4, -1e-4)
+    assert outside_charge(time, current, [], 0.0) == pytest.approx(5e-11, rel=0.01)
+
+
+def test_garbled_current_fails():
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        outside_charge(time, np.full_like(time, np.nan), [], 0.0)
+    with pytest.raises(ValueError):
+        outside_charge(time, np.zeros_like(time), [], 2e-6)
+
+
+def bench_pulses(currents, pulses, delay=2e-9, short=None, stop=2.5e-6):
+    time = np.arange(0, stop, STEP)
+    result = []
+    for channel, value in enumerate(currents):
+        current = np.zeros_like(time)
+        for start, level in pulses:
+            length = level * CLOCK_S - (short[1] if short and short[0] == channel and level == 1 else 0)
+            current[(time >= start + delay) & (time < start + delay + length)] = value
+        result.append(current)
+    return time, result
+
+
+def test_pulse_errors_of_ideal_pulses():
+    currents = [2.5e-3 * (1 + 0.001 * n) for n in range(8)]
+    time, waves_ = bench_pulses(currents, stimulus.PULSES)
+    errors = pulse_errors(time, waves_, currents, stimulus.PULSES)
+    assert sorted(errors) == [1, 16]
+    assert max(abs(e) for e in errors[1] + errors[16]) < 0.3
+
+
+def test_pulse_errors_find_a_short_channel_in_either_place():
+    currents = [1.25e-3] * 8
+    for channel in (0, 7):
+        time, waves_ = bench_pulses(currents, stimulus.PULSES, short=(channel, 4e-9))
+        errors = pulse_errors(time, waves_, currents, stimulus.PULSES)
+        assert errors[1][channel] == pytest.approx(-4.0, abs=0.3)
+        assert signed_worst(errors[1]) == errors[1][channel]
+        assert abs(signed_worst(errors[16])) < 0.1
+
+
+def test_pulse_errors_against_a_low_operating_point():
+    time, waves_ = bench_pulses([2.5e-3] * 8, stimulus.PULSES)
+    errors = pulse_errors(time, waves_, [2.5e-3] * 7 + [2.4e-3], stimulus.PULSES)
+    assert errors[16][7] == pytest.approx(100 * (2.5 / 2.4 - 1), abs=0.1)
+
+
+def test_pulse_errors_reject_garbled_input():
+    time, waves_ = bench_pulses([2.5e-3] * 8, stimulus.PULSES)
+    with pytest.raises(ValueError):
+        pulse_errors(time, waves_, [2.5e-3] * 7, stimulus.PULSES)
+    with pytest.raises(ValueError):
+        pulse_errors(time, waves_, [2.5e-3] * 8, [(200e-9, 1), (600e-9, 1)])
+    with pytest.raises(ValueError):
+        pulse_errors(time[:500], [w[:500] for w in waves_], [2.5e-3] * 8, stimulus.PULSES)

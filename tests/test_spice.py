@@ -3,7 +3,7 @@ import subprocess
 import pytest
 
 from cleandot import spice
-from cleandot.spice import SimulationError, chip_code, header, rows
+from cleandot.spice import SimulationError, analysis_seconds, chip_code, header, rows
 
 
 def test_header_sets_temperature_and_supply(tmp_path):
@@ -42,3 +42,12 @@ def test_chip_code_rejects_a_garbled_answer(monkeypatch, stdout):
     monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout, ""))
     with pytest.raises(SimulationError):
         chip_code(2.5e-3, "high")
+
+
+def test_analysis_seconds_takes_the_last_report(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nmore\nTotal analysis time (seconds) = 312.25\n")
+    assert analysis_seconds(log) == 312.25
+    log.write_text("no report\n")
+    with pytest.raises(SimulationError):
+        analysis_seconds(log)

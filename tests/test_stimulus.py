@@ -50,3 +50,15 @@ def test_bad_levels_raise():
         stimulus.plan("bad", [[0] * 8])
     with pytest.raises(ValueError):
         stimulus.plan("bad", [[1] * 7])
+
+
+def test_pulse_drive_is_high_for_each_level():
+    text = stimulus.pulse_spice()
+    assert "dc {vddl}" in text and text.count("Ron") == 8
+    assert "199.500n 0 200.500n {1*vddl} 299.500n {1*vddl} 300.500n 0" in text
+
+
+@pytest.mark.parametrize("pulses", [[(200e-9, 0)], [(200e-9, 17)], [(200e-9, 16), (600e-9, 1)], [(2.4e-6, 16)]])
+def test_pulse_drive_rejects_bad_pulses(pulses):
+    with pytest.raises(ValueError):
+        stimulus.pulse_spice(pulses)
