@@ -3,11 +3,12 @@
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
 CONFIG := signoff/cleandot.toml
-SIM := PATH=$(CURDIR)/.venv/bin:$$PATH $(SIGNOFF) sim $(CONFIG)
+SIGNOFF_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
+SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice
 
-.PHONY: all venv netlists seq test typ line signoff clean
+.PHONY: all venv netlists seq test typ line signoff crossings corners mc clean
 
 all: netlists seq
 
@@ -43,6 +44,33 @@ typ: venv seq
 
 line: venv seq
 	$(SIM) line --corner tt
+
+# Runs outside CI, each recorded under runs/ even when a row misses
+CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high
+CROSSING_BENCHES := untrimmed trim led loop startup pulse
+RECORD := $(PYTHON) benches/record.py
+
+crossings: venv seq
+	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+		--out build/signoff/crossings; status=$$?; \
+	$(RECORD) --title "CleanDot at the crossings" --folder build/signoff/crossings --out runs/crossings.md \
+		--command "signoff sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2" \
+		--note "Each block's shortest bench runs at the crossings of the specification's ranges, against the rows of signoff/cleandot.toml." \
+		&& exit $$status
+
+corners: venv seq
+	$(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG) typ --corner tt,slow,fast -j 2 --out build/signoff/corners; status=$$?; \
+	$(RECORD) --title "CleanDot typ at every corner" --folder build/signoff/corners --out runs/corners.md \
+		--command "signoff sim $(CONFIG) typ --corner tt,slow,fast -j 2" \
+		--note "The sixteen-level run is held to its rows at tt, slow and fast." \
+		&& exit $$status
+
+mc: venv seq
+	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/mc/mc.toml typ --corner tt --samples 8 -j 2 --out build/signoff/mc; status=$$?; \
+	$(RECORD) --title "CleanDot typ under mismatch" --folder build/signoff/mc --out runs/mc.md \
+		--command "signoff sim runs/mc/mc.toml typ --corner tt --samples 8 -j 2" \
+		--note "Eight samples of the kit's mismatch at tt, drawn from sign-off's fixed seeds." \
+		&& exit $$status
 
 signoff: venv seq
 	PATH=$(CURDIR)/.venv/bin:$$PATH $(SIGNOFF) run $(CONFIG)
