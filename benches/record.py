@@ -55,7 +55,7 @@ def main():
         "| Run | |",
         "|---|---|",
         f"| Command | `{args.command}` |",
-        f"| Commit | {commit()} |",
+        f"| Recorded at commit | {commit()} |",
         f"| Finished | {made:%Y-%m-%d %H:%M} UTC |",
         f"| Rows not met | {misses} |",
         "",
