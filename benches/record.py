@@ -7,9 +7,11 @@ import subprocess
 from pathlib import Path
 
 
-def commit():
+def commit(record):
+    """The commit checked out, and whether files other than the record differ from it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True).stdout
+    dirty = [line[3:] for line in status.splitlines() if line[3:] != record]
     return head + (" with uncommitted changes" if dirty else "")
 
 
@@ -55,7 +57,7 @@ def main():
         "| Run | |",
         "|---|---|",
         f"| Command | `{args.command}` |",
-        f"| Recorded at commit | {commit()} |",
+        f"| Recorded at commit | {commit(args.out)} |",
         f"| Finished | {made:%Y-%m-%d %H:%M} UTC |",
         f"| Rows not met | {misses} |",
         "",
