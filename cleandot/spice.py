@@ -24,10 +24,18 @@ def environment():
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "vddl": float(os.environ["SIGNOFF_VDDL"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "range_hi": int(os.environ["SIGNOFF_RANGE_HI"]),
+            "range_hi": range_flag(os.environ["SIGNOFF_RANGE_HI"]),
         }
     except KeyError as missing:
         raise SystemExit(f"not run by sign-off: {missing} is not set")
+
+
+def range_flag(text):
+    """RANGE as 0 or 1, from a parameter that --at may hand over as 0.0 or 1.0."""
+    value = float(text)
+    if value not in (0.0, 1.0):
+        raise ValueError(f"range_hi must be 0 or 1, not {text!r}")
+    return int(value)
 
 
 def header(path, temp=None, vdd=None):

@@ -3,7 +3,7 @@ import subprocess
 import pytest
 
 from cleandot import spice
-from cleandot.spice import SimulationError, analysis_seconds, chip_code, header, rows
+from cleandot.spice import SimulationError, analysis_seconds, chip_code, header, range_flag, rows
 
 
 def test_header_sets_temperature_and_supply(tmp_path):
@@ -51,3 +51,10 @@ def test_analysis_seconds_takes_the_last_report(tmp_path):
     log.write_text("no report\n")
     with pytest.raises(SimulationError):
         analysis_seconds(log)
+
+
+def test_range_flag_reads_integers_and_floats():
+    assert [range_flag(text) for text in ("0", "1", "0.0", "1.0")] == [0, 1, 0, 1]
+    for text in ("0.5", "2", "high"):
+        with pytest.raises(ValueError):
+            range_flag(text)
