@@ -69,7 +69,7 @@ mc: venv seq
 	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/mc/mc.toml typ --corner tt --samples 8 -j 2 --out build/signoff/mc; status=$$?; \
 	$(RECORD) --title "CleanDot typ under mismatch" --folder build/signoff/mc --out runs/mc.md \
 		--command "signoff sim runs/mc/mc.toml typ --corner tt --samples 8 -j 2" \
-		--note "Eight samples of the kit's mismatch at tt, drawn from sign-off's fixed seeds." \
+		--note "Eight samples of the kit's mismatch at tt come from sign-off's fixed seeds, and the nominal run comes with them for the rows of signoff/cleandot.toml." \
 		&& exit $$status
 
 signoff: venv seq

@@ -16,6 +16,8 @@ def commit(record):
 
 
 def read_table(path):
+    if not Path(path).is_file():
+        raise SystemExit(f"{path}: no table, so the run did not finish")
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 3 or not lines[0].startswith("| Row |") or not all(line.startswith("|") for line in lines):
         raise SystemExit(f"{path}: not a sign-off table")
@@ -23,6 +25,8 @@ def read_table(path):
 
 
 def read_values(path):
+    if not Path(path).is_file():
+        raise SystemExit(f"{path}: no values, so the run did not finish")
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
     if not rows or set(rows[0]) != {"row", "where", "value", "unit", "netlist"}:
