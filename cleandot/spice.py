@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|simulation interrupted|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|simulation interrupted|timestep too small|singular matrix"
+                   r"|non-existent node|is not available", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):

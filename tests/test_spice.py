@@ -58,3 +58,15 @@ def test_range_flag_reads_integers_and_floats():
     for text in ("0.5", "2", "high"):
         with pytest.raises(ValueError):
             range_flag(text)
+
+
+@pytest.mark.parametrize("log", ["Warning : Nodeset on non-existent node - xdut.x1.n, ignored\n",
+                                 "Warning from checkvalid: vector xdut.x1.n is not available or has zero length.\n",
+                                 "Error: no such vector\n"])
+def test_run_fails_on_a_missing_node(tmp_path, monkeypatch, log):
+    def fake(command, cwd, stdout, stderr, timeout):
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    with pytest.raises(SimulationError):
+        spice.run(tmp_path, "probe", "probe\n.end\n")
