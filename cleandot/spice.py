@@ -3,10 +3,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|simulation interrupted|timestep too small|singular matrix", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|simulation interrupted|timestep too small|singular matrix"
+                   r"|non-existent node|is not available", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -23,10 +25,18 @@ def environment():
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "vddl": float(os.environ["SIGNOFF_VDDL"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "range_hi": int(os.environ["SIGNOFF_RANGE_HI"]),
+            "range_hi": range_flag(os.environ["SIGNOFF_RANGE_HI"]),
         }
     except KeyError as missing:
         raise SystemExit(f"not run by sign-off: {missing} is not set")
+
+
+def range_flag(text):
+    """RANGE as 0 or 1, from a parameter that --at may hand over as 0.0 or 1.0."""
+    value = float(text)
+    if value not in (0.0, 1.0):
+        raise ValueError(f"range_hi must be 0 or 1, not {text!r}")
+    return int(value)
 
 
 def header(path, temp=None, vdd=None):
@@ -45,6 +55,25 @@ def header(path, temp=None, vdd=None):
     if wanted - replaced:
         raise SimulationError(f"{path}: no line sets {', '.join(sorted(wanted - replaced))}")
     return "\n".join(lines) + "\n"
+
+
+def deck(env, title, fixtures, body, control, temp=None, vdd=None):
+    """One deck on the corner's header, the netlist under test and the bench fixtures."""
+    includes = "".join(f".include {Path.cwd() / path}\n" for path in fixtures)
+    return (f"{title}\n" + header(env["header"], temp=temp, vdd=vdd) + f".include {env['netlist']}\n" + includes + body
+            + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
+
+
+def chip_code(measured, range_name):
+    """Chip trim code that python -m cleandot.trim chip gives for a current measured at codes 8 and 8."""
+    answer = subprocess.run([sys.executable, "-m", "cleandot.trim", "chip", "--measured", repr(measured), "--range", range_name],
+                            capture_output=True, text=True)
+    if answer.returncode != 0:
+        raise SimulationError(f"cleandot.trim chip exited {answer.returncode}: {answer.stderr.strip()}")
+    lines = [line.strip() for line in answer.stdout.splitlines() if line.strip()]
+    if not lines or not re.fullmatch(r"\d+", lines[0]) or not 0 <= int(lines[0]) <= 15:
+        raise SimulationError(f"cleandot.trim chip printed no code from 0 to 15 on its first line: {answer.stdout!r}")
+    return int(lines[0])
 
 
 def run(folder, name, text, timeout=1800):
@@ -75,3 +104,12 @@ def rows(output, tag):
     if not result:
         raise SimulationError(f"no '{tag}' lines in the output")
     return result
+
+
+def analysis_seconds(log_path):
+    """ngspice's last reported analysis time in a log."""
+    with open(log_path) as handle:
+        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
+    if not found:
+        raise SimulationError(f"{log_path}: no analysis time reported")
+    return float(found[-1])

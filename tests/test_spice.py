@@ -1,6 +1,9 @@
+import subprocess
+
 import pytest
 
-from cleandot.spice import SimulationError, header, rows
+from cleandot import spice
+from cleandot.spice import SimulationError, analysis_seconds, chip_code, header, range_flag, rows
 
 
 def test_header_sets_temperature_and_supply(tmp_path):
@@ -26,3 +29,44 @@ def test_rows_read_numbers_and_fail_when_missing():
         rows(output, "hold")
     with pytest.raises(ValueError):
         rows("code 0 abc\n", "code")
+
+
+def test_chip_code_comes_from_the_trim_module():
+    assert 0 <= chip_code(2.5e-3, "high") <= 15
+    with pytest.raises(SimulationError):
+        chip_code(float("nan"), "high")
+
+
+@pytest.mark.parametrize("stdout", ["", "twelve\n", "16\n", "residual 0.4 %\n12\n"])
+def test_chip_code_rejects_a_garbled_answer(monkeypatch, stdout):
+    monkeypatch.setattr(spice.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout, ""))
+    with pytest.raises(SimulationError):
+        chip_code(2.5e-3, "high")
+
+
+def test_analysis_seconds_takes_the_last_report(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nmore\nTotal analysis time (seconds) = 312.25\n")
+    assert analysis_seconds(log) == 312.25
+    log.write_text("no report\n")
+    with pytest.raises(SimulationError):
+        analysis_seconds(log)
+
+
+def test_range_flag_reads_integers_and_floats():
+    assert [range_flag(text) for text in ("0", "1", "0.0", "1.0")] == [0, 1, 0, 1]
+    for text in ("0.5", "2", "high"):
+        with pytest.raises(ValueError):
+            range_flag(text)
+
+
+@pytest.mark.parametrize("log", ["Warning : Nodeset on non-existent node - xdut.x1.n, ignored\n",
+                                 "Warning from checkvalid: vector xdut.x1.n is not available or has zero length.\n",
+                                 "Error: no such vector\n"])
+def test_run_fails_on_a_missing_node(tmp_path, monkeypatch, log):
+    def fake(command, cwd, stdout, stderr, timeout):
+        stdout.write(log)
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    with pytest.raises(SimulationError):
+        spice.run(tmp_path, "probe", "probe\n.end\n")
