@@ -49,8 +49,12 @@ line: venv seq layout
 layout: venv
 	$(PYTHON) scripts/layout_core.py
 
-pex: venv layout
+# Current rows on the extracted core: untrimmed, trim, span and LED regulation
+CORE_BENCHES := untrimmed trim pixel led
+
+pex: venv seq layout
 	$(SIGNOFF_PATH) $(SIGNOFF) run signoff/core.toml -j 2
+	$(SIM) $(CORE_BENCHES) --samples 0 -j 2
 
 # Runs outside CI, each recorded under runs/ even when a row misses
 CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high
