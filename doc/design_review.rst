@@ -28,7 +28,7 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
      - All eight ID nodes step together at the level-1 edge, and the cascodes' Cgd kick VCP and VGP.
      - Blocks gray level 1
      - VGP carries about 160 pF and VCP about 51 pF to VDDA (MIM plus the gates of eight channels), and the dump device parks ID near the LED-side level.
-     - ``line`` bench prints ``vcp_step_mv`` and ``vgp_step_mv``, ``spec:gray1_charge``. The run at 1.2 V and 1.7 V LED voltage is case S2.
+     - ``line`` bench prints ``vcp_step_mv`` and ``vgp_step_mv``, ``spec:gray1_charge``, and ``spec:pulse_level1`` with the LED source at 1.2 V and 1.7 V (T6).
    * - R4
      - Behavioural logic would hide the flip-flops' rise against fall at VDDL 1.62 V.
      - Blocks gray level 1 and the function rows
@@ -43,16 +43,16 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
      - The res_high_po body width follows the transistor corner, which adds to the sheet spread at the crossings.
      - Blocks untrimmed at the crossings
      - Segments are 2.85 um wide, and the mid-code current is centred 2.6 % below nominal.
-     - Pending: the crossing runs (ss with low resistors, ff with high resistors) are not run yet (``crossings`` in signoff/pending).
+     - ``untrimmed`` and ``trim`` at ss with low resistors and at ff with high resistors, both ranges, in the crossing run recorded in runs/crossings.md
    * - R7
      - The function rows are normalised to the run's own DC current, so a wrong current passes them.
      - Blocks the function rows from failing on a wrong current
      - ``line`` prints each channel's DC current against the nominal of its range.
-     - ``spec:function_current``, and the fault ``ct_bus_reversed`` must fail it
+     - ``spec:function_current``. The fault ``ct_bus_reversed`` reverses the bus in the analog top level and must fail ``spec:untrimmed_mid`` (T7).
    * - R8
      - A start-up measured against the run's own final value reads a stuck cell as settled.
      - Blocks start-up from failing
-     - ``startup`` measures against the operating point solved with the running state as nodeset, and prints no value when the channel never comes within 1 %.
+     - ``startup`` measures against the DC operating point of the same netlist, solved from the intended state (T3), and prints no value when the channel never comes within 1 %.
      - ``spec:startup``, and the fault ``ptat_startup_removed`` must fail it
    * - R9
      - VDDA up while VDDL is absent leaves the level shifters in a random state.
@@ -67,8 +67,8 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
    * - R11
      - A 5 uA common unit would need over 4,000 instances.
      - Degrades margin
-     - The unit is 20 uA. The master is 1 unit, a pixel step 2 and the main source 109.
-     - Unit count of the layout script: pending (``layout``). Device count of the whole-driver netlist: README.
+     - The unit is 20 uA. The master was 1 unit (4 since T1), a pixel step 2 and the main source 109.
+     - Unit and device counts printed by ``make layout`` (283 source units in the core, 1,076 MOS in its extraction). Device count of the whole-driver netlist: README.
    * - R12
      - The headroom line used 2.78 mA, where the fast corner may reach 2.875 mA.
      - Cosmetic
@@ -83,14 +83,89 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
      - Mismatch of the one-unit master moves all channels together and can push a slow chip past the trim range.
      - Degrades margin
      - The unit is W = 30 um, L = 2.5 um, which puts the master's sigma near 1 %.
-     - ``spec:trimmed_mismatch`` (30 samples at the slow corner, both ranges). It misses in 2 of 60 runs and stands in signoff/pending with its best figure.
+     - ``spec:trimmed_mismatch`` (30 samples at the slow corner, both ranges). It missed in 2 of 60 runs with the one-unit master, and T1 repairs it.
    * - S2
      - The pulse charge is checked only with the LED source at 1.45 V, which hides the turn-on kick at 1.7 V.
      - Blocks gray level 1
      - The dump device parks ID near the LED-side level, and the decoupling does not rely on the dump bias.
-     - Pending: the ``line`` run at 1.2 V and 1.7 V (``led_voltage_line`` in signoff/pending).
+     - ``spec:pulse_level1`` and ``spec:pulse_level16`` with the LED source at 1.2 V and 1.7 V, both ranges, every corner
    * - S3
      - The VGP decoupling cannot charge on IREF alone within 20 us in the low range.
      - Blocks start-up
      - The mirror pulls VGP and VCP down until a detector unit sees current, then releases.
      - ``spec:startup`` at the slow corner in the low range
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read cell by cell and bench by bench, run whole on a clean clone, and probed further at the slow corner (line waveforms, the LED sweep at chip and pixel code 15, a 30-sample run of the reference chain at tt). The plan's changes that follow were read once more by a reader who had no part in them. These findings and their fixes are below, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The slow chip is 14.6 % low untrimmed and code 15 gave +17.4 %, so a chain more than about 3 % low after drift could not be trimmed, and 2 of 60 trimmed runs at slow missed (worst -4.29 %).
+     - Blocks trimmed with mismatch
+     - The master is four units at IREF = 80 uA, and the chip DAC steps by 1/36 of the code-8 current (code 15 at +19.4 %).
+     - ``spec:trimmed_mismatch`` (30 samples at slow, both ranges), attempts in runs/attempts/
+   * - T2
+     - The chain's random error was 1.64 % sigma: IREF0 1.05 % (op-amp offset and the 80/4 um turnaround), chip DAC 0.25 %, one-unit master 1.08 %.
+     - Degrades margin
+     - Larger op-amp input pair and NMOS load, a turnaround of four times the area, four master units.
+     - ``spec:chain_sigma`` (at most 0.75 % sigma), ``spec:chain_offset`` (at most 5 mV sigma) and ``spec:chain_turnaround`` (at most 0.35 % sigma), 30 samples at tt in both ranges
+   * - T3
+     - The start-up target was solved with the running state as nodeset, so a stuck cell was judged against its own stuck current.
+     - Blocks start-up from failing
+     - The target is solved with a nodeset on three reference-chain nodes at their intended values, and the bench fails when the target lies more than 25 % from nominal.
+     - ``spec:startup``, and the fault ``ptat_startup_removed`` must fail it
+   * - T4
+     - The LED sweep ran at chip and pixel code 8, which at slow is 2.14 mA, not the 2.875 mA of the headroom budget.
+     - Degrades margin
+     - The sweep runs at the chip code that trims the corner, found in the bench as the trim bench finds it, and at pixel codes 8 and 15.
+     - ``spec:led_regulation``
+   * - T5
+     - The charge rows integrated only inside each pulse's window, so an LED that never fully turns off, or an uncommanded pulse between windows, passed.
+     - Blocks the function rows from failing
+     - ``line`` and ``typ`` print ``off_charge_pct``, the charge outside the windows over a level-1 charge.
+     - ``spec:off_charge_line`` (every corner) and ``spec:off_charge_typ``, each at most 1 %
+   * - T6
+     - The level-1 charge was checked with the LED source at 1.45 V only.
+     - Blocks gray level 1
+     - A pulse bench drives every ON of the analog top level from the bench, all eight channels at levels 1 and 16, the LED source at 1.2 and 1.7 V.
+     - ``spec:pulse_level1`` and ``spec:pulse_level16``, both ranges, every corner
+   * - T7
+     - The fault ``ct_bus_reversed`` reran six whole-driver runs, 14 of the 29 minutes of CI.
+     - Blocks CI on a small machine
+     - The reversed bus is planted in the analog top level and fails ``untrimmed_mid``, a DC run. R7 stays covered by ``spec:function_current``.
+     - The fault ``ct_bus_reversed``; CI time in the README
+   * - T8
+     - The drawn core extracts to about 1,000 MOS against about 90 in the schematic, so every whole-driver run grows, and eight in parallel would exceed the machine's memory.
+     - Blocks CI
+     - One line run on the extracted core was measured first, and CI runs at most six sign-off runs at once.
+     - README (time and memory of one line run on the extracted core), ``.ci/run``
+   * - T9
+     - ``refchain`` probed devices inside the core by name, which the extracted core no longer has.
+     - Blocks two rows
+     - ``refchain`` instantiates vtoi, chipdac and the mirror from their schematics with one channel as load.
+     - ``spec:refchain_supply``, ``spec:refchain_headroom``
+   * - T10
+     - A layout fault that moves one main unit to the other channel changes each channel by 0.9 %, inside LVS's 1 % tolerance, so it is not caught.
+     - Blocks the layout fault
+     - The planted fault puts one channel-1 bit-3 unit's drain on channel 0's drain net, which cannot merge.
+     - The fault ``bit3_drain_on_x0`` of signoff/core.toml must fail ``lvs``
+   * - T11
+     - ``python -m cleandot.trim chip`` printed code 0 for a current in mA typed as A, and code 15 for a current that no code brings within 3 %.
+     - Degrades margin (a wrong trim goes unnoticed)
+     - The command will reject a current outside the chip DAC's reach and print the expected residual, together with the pixel trim command.
+     - Pending (``chip_trim_reach`` in signoff/pending)
+   * - T12
+     - The LED charge before the first strobe was 0.98 % of a level-1 charge at fast, against the 1 % row.
+     - Degrades margin
+     - A weak bleed from OUT to VSS, gated by the switch's own gate, sinks the charge that the VDDA ramp couples into OUT.
+     - ``spec:sequencing_charge``, now at most 0.5 %
