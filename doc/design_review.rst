@@ -68,7 +68,7 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
      - A 5 uA common unit would need over 4,000 instances.
      - Degrades margin
      - The unit is 20 uA. The master was 1 unit (4 since T1), a pixel step 2 and the main source 109.
-     - Unit and device counts printed by ``make layout`` (283 source units in the core, 1,076 MOS in its extraction). Device count of the whole-driver netlist: README.
+     - Unit and device counts printed by ``make layout`` (282 source units in the core, 1,076 MOS in its extraction). Device count of the whole-driver netlist: README.
    * - R12
      - The headroom line used 2.78 mA, where the fast corner may reach 2.875 mA.
      - Cosmetic
