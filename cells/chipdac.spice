@@ -1,24 +1,25 @@
 * CleanDot chip trim DAC
 .subckt chipdac VDDA VSS IREF0 IREF CT0 CT1 CT2 CT3
 
-* Diode, 40 units of W=20 L=10 (0.5 uA each in the high range)
+* Diode, 9 units of W=20 L=20 (2.2 uA each in the high range)
+* The longest bin's L keeps the ratio error near 0.15 % sigma in the low range.
 * Every group is at least 20 um wide because the model bins on total width. A narrower bit lands in another bin and loses 15 % of its weight.
 * Each branch has a cascode of the same unit count, so every bottom drain sits at the diode's A0.
-XDIODE A0 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=10 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2
-XDIODEC IREF0 VNC A0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=1 nf=40 ad=232 as=232 pd=1623.2 ps=1623.2
+XDIODE A0 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=180 l=20 nf=9 ad=52.2 as=52.2 pd=365.22 ps=365.22
+XDIODEC IREF0 VNC A0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=180 l=1 nf=9 ad=52.2 as=52.2 pd=365.22 ps=365.22
 
-* Fixed branch, 32 units (0.8 of IREF0)
-XFIXED AF IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=10 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56
-XFIXEDC IREF VNC AF VSS sky130_fd_pr__nfet_g5v0d10v5 w=640 l=1 nf=32 ad=185.6 as=185.6 pd=1298.56 ps=1298.56
+* Fixed branch, 28 units, so code 8 is 36 units (IREF = 4 IREF0) and a code is 1/36 of it
+XFIXED AF IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=560 l=20 nf=28 ad=162.4 as=162.4 pd=1136.24 ps=1136.24
+XFIXEDC IREF VNC AF VSS sky130_fd_pr__nfet_g5v0d10v5 w=560 l=1 nf=28 ad=162.4 as=162.4 pd=1136.24 ps=1136.24
 
-* Binary branches, 1, 2, 4 and 8 units (2.5 % steps)
-XBIT0 AB0 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Binary branches, 1, 2, 4 and 8 units
+XBIT0 AB0 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBIT0C IREF GC0 AB0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBIT1 AB1 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=10 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XBIT1 AB1 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XBIT1C IREF GC1 AB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XBIT2 AB2 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=10 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XBIT2 AB2 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 XBIT2C IREF GC2 AB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
-XBIT3 AB3 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=10 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
+XBIT3 AB3 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=20 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
 XBIT3C IREF GC3 AB3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
 
 * Bit switches on the cascode gates, VNC when CTk is high and VSS when low
@@ -42,9 +43,9 @@ XINV3N CTB3 CT3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 p
 XON3 GC3 CT3 VNC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOFF3 GC3 CTB3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Cascode bias, 2.5 uA copied from the diode into a PMOS mirror and a weak NMOS diode
-* The long narrow diode puts VNC near 1.3 V, so A0 sits 0.3 V above the units' Vdsat.
-XNBIAS PB IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=10 nf=5 ad=29 as=29 pd=202.9 ps=202.9
+* Cascode bias, one unit copied from the diode into a PMOS mirror and a weak NMOS diode
+* The long narrow diode sets VNC so that A0 sits at least 0.14 V above the units' Vdsat.
+XNBIAS PB IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBIAS PB PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPBIASM VNC PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XNCAS VNC VNC VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,14 +1,16 @@
 * CleanDot mirror master and cascode bias
 .subckt mirror VDDA VSS IREF VGP VCP
 
-* Master, one unit of the channel sources
-XMASTER XM VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=30 l=2.5 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* One cascode unit, the current density of a channel cascode at code 8
-XMCASC IREF VCP XM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Master, four source units of two 15 um fingers at 20 uA each
+* Four units halve the master's mismatch, which moves all eight channels together.
+XMASTER XM VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2.5 nf=8 ad=34.8 as=34.8 pd=244.64 ps=244.64
+* four cascode units, the current density of a channel cascode at code 8
+XMCASC IREF VCP XM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 
-* Diode link from the master drain to VGP, about 1 kohm
-* It carries no DC current. The diode loop stays overdamped up to about 3 Mohm.
-XLINK IREF VGP VSS sky130_fd_pr__res_high_po_2p85 l=10
+* Diode connection
+* A met1 link joins IREF to VGP, because a subcircuit cannot join two of its ports by a plain wire.
+* In the layout it is a piece of the diode wire under the met1 resistor marker, so LVS keeps both pin names.
+RLINK IREF VGP sky130_fd_pr__res_generic_m1 w=1 l=1
 
 * Cascode bias current, half a unit copied from VGP (10 uA)
 XBIASP NB VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=15 l=2.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
@@ -31,7 +33,7 @@ XWEAK3 W2 VDDA W3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29
 XWEAK4 W3 VDDA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up pull-downs, on while DET is low
-* Without them VGP slews on IREF alone and the low range takes 28 us to settle at slow.
+* They bring VGP and VCP down from VDDA at power-up, so VGP does not slew on IREF alone.
 XKICKP KICK DET VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKICKN KICK DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPULLG VGP KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

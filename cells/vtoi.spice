@@ -12,17 +12,18 @@ XOPAMP VDDA VSS VBG SENSE GATE opamp
 XMPASS D GATE TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * resistor chain, upper segment
-* Eight equal 2.85 um pieces. The lower four set IR = VBG / 75.4 kohm at tt, which puts IREF0 at 19.48 uA.
-XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=163.4
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=163.4
-XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=163.4
-XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=163.4
+* Eight equal 2.85 um pieces. Their length puts the mid-code channel current 2.6 % below nominal at tt,
+* which centres the worst of the four pairings of process and resistor corner.
+XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=162.5
 
 * resistor chain, lower segment
-XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=163.4
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=163.4
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=163.4
-XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=163.4
+XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=162.5
 
 * range switches, force and sense
 * The sense switches carry no current, so their resistance never enters IR.
@@ -32,32 +33,35 @@ XMSENSEH SENSE RANGE MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0
 XMSENSEL SENSE RANGEB TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * turnaround, diode side
-* Vdsat 0.19 V at 17 uA (ss), Vsd held at about 0.4 V by VCP
-XMPD S1 D VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* W/L of 5 at the longest bin's L holds the copy to about 0.23 % sigma in the low range.
+* VCP keeps Vsd at least 0.14 V above Vdsat, whose 0.3 to 0.4 V costs no headroom on this side.
+XMPD S1 D VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
 * L of 4 keeps impact ionisation in the copy cascode under 0.05 % at ff 3.6 V
 XMPDC D VCP S1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * turnaround, output copy
-XMPO S2 D VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XMPO S2 D VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
 XMPOC IREF0 VCP S2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * cascode bias
-* narrow diode at one PTAT unit, VCP sits 0.4 V plus a cascode Vsg below VDDA
-XMPB VCP VCP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNV VCP VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Long narrow diode at one PTAT unit. Its L splits the window between the diode's Vdsat
+* (tightest at slow in the high range) and the cascode's (tightest at fast in the low range).
+XMPB VCP VCP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNV VCP VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PTAT core
 * IPTAT = kT/q ln 8 / RP, about 1.6 uA at tt. Every MOS is a self-cascoded pair
 * (long lower device, short upper device on the same gate), so the unit moves
 * under 0.9 % from 3.0 to 3.6 V. The lower devices run in triode by design.
+* The NMOS pair is 512 um2 a side, which holds its offset near 0.5 mV, 1 % of kT/q ln 8.
 XMQA YA VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQAC NA VPP YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQB YB VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQBC VPP VPP YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNAC NA NA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNA XA NA EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNBC VPP NA XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMNB XB NA RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNAC NA NA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNA XA NA EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNBC VPP NA XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNB XB NA RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 34.9 kohm, same res_high_po as the chain so the PTAT share tracks the sheet
 XRP RB EB VSS sky130_fd_pr__res_high_po_2p85 l=310
 
@@ -75,23 +79,25 @@ XQ2H VSS VSS EB sky130_fd_pr__pnp_05v5_W3p40L3p40
 
 * PTAT start-up
 * Without XMSTART the core stays at zero current in every corner.
-* Three long PMOS in series hold the pull-up near 1 uA, XMSU2 is wide enough to beat it, and XMSTART only has to inject a little.
+* Three long PMOS in series hold the pull-up near 1 uA. XMSU2 is a sink unit, so it beats the pull-up
+* only once the core carries a good share of its current. A stronger XMSU2 lets go of the larger core too early.
 XMSU0 SUP0 VSS VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSUM SUP VSS SUP0 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSU1 SU VSS SUP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMSU2 SU VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSU2 SU VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSTART VPP SU NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PTAT copy and sinks on the pass drain
 * One unit always, a second unit in the high range, so the share follows RANGE.
+* Units of 8/20 keep each copy's error near 0.7 %.
 XMQC YC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQCC VNP VPP YC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNCC VNP VNP XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNC XC VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNS1C D VNP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNS1 X1 VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNS2C D GS2 X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNS2 X2 GS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNCC VNP VNP XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNC XC VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS1C D VNP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS1 X1 VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS2C D GS2 X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS2 X2 GS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * high-range unit gate switch
 XMNG VNP RANGE GS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,15 +6,14 @@ import sys
 
 from cleandot import NOMINAL_A
 
-CHIP_FIXED = 0.8
-CHIP_STEP = 0.025
+CHIP_FIXED_UNITS = 28
 CHIP_MID = 8
 CODES = range(16)
 
 
 def chip_current(measured_mid, code):
     """Current at a chip code, from the current measured at the mid code."""
-    return measured_mid * (CHIP_FIXED + CHIP_STEP * code) / (CHIP_FIXED + CHIP_STEP * CHIP_MID)
+    return measured_mid * (CHIP_FIXED_UNITS + code) / (CHIP_FIXED_UNITS + CHIP_MID)
 
 
 def chip_code(measured_mid, range_name):

@@ -12,14 +12,14 @@ def test_mid_code_at_nominal():
 
 
 def test_ends_of_the_range():
-    assert chip_code(2.5e-3 / 1.175, "high") == 15
-    assert chip_code(2.5e-3 / 0.8, "high") == 0
+    assert chip_code(2.5e-3 * 36 / 43, "high") == 15
+    assert chip_code(2.5e-3 * 36 / 28, "high") == 0
 
 
 def test_direction_of_the_correction():
     # a high current needs a lower code, a low current a higher one
-    assert chip_code(2.6e-3, "high") == 6
-    assert chip_code(2.4e-3, "high") == 10
+    assert chip_code(2.6e-3, "high") == 7
+    assert chip_code(2.38e-3, "high") == 10
 
 
 def test_range_sets_the_nominal():
@@ -30,8 +30,9 @@ def test_range_sets_the_nominal():
 
 def test_dac_law():
     assert chip_current(1.0, 8) == pytest.approx(1.0)
-    assert chip_current(1.0, 0) == pytest.approx(0.8)
-    assert chip_current(1.0, 15) == pytest.approx(1.175)
+    assert chip_current(1.0, 0) == pytest.approx(28 / 36)
+    assert chip_current(1.0, 15) == pytest.approx(43 / 36)
+    assert chip_current(1.0, 9) - chip_current(1.0, 8) == pytest.approx(1 / 36)
 
 
 @pytest.mark.parametrize("bad", [-2.5e-3, 0.0, float("nan"), float("inf")])
