@@ -24,7 +24,8 @@ foreach vdda 3.0 3.6 3.3
   let const.master[step] = iref
   let iref0 = abs(@m.xvtoi.xmpoc.msky130_fd_pr__pfet_g5v0d10v5[id])
   let channel = i(vid)
-  echo "VDDA $vdda V: IREF0 $&iref0 A, IREF $&iref A, channel $&channel A"
+  let offset = 1000*(v(xvtoi.sense) - v(vbg))
+  echo "VDDA $vdda V: IREF0 $&iref0 A, IREF $&iref A, channel $&channel A, op-amp offset $&offset mV"
 
   * Vds above Vdsat of every saturated device in the chain
   foreach device xvtoi.xmpd xvtoi.xmpdc xvtoi.xmpo xvtoi.xmpoc xvtoi.xopamp.xm5 xvtoi.xopamp.xm7 xmirror.xmaster xmirror.xmcasc

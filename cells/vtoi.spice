@@ -51,12 +51,15 @@ XMNV VCP VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16
 
 * PTAT core
 * IPTAT = kT/q ln 8 / RP, about 1.6 uA at tt. Every MOS is a self-cascoded pair
-* (long lower device, short upper device on the same gate), so the unit moves
-* under 0.9 % from 3.0 to 3.6 V. The lower devices run in triode by design.
+* (long lower device, short upper device on the same gate), so the PTAT share adds little
+* to the chain's change over 3.0 to 3.6 V. The lower devices run in triode by design.
 * The NMOS pair is 512 um2 a side, which holds its offset near 0.5 mV, 1 % of kT/q ln 8.
-XMQA YA VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Each PMOS lower device is two 8/20 in series, past the longest bin, which halves the mirror's error.
+XMQA1 WA VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQA2 YA VPP WA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQAC NA VPP YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQB YB VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQB1 WB VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQB2 YB VPP WB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQBC VPP VPP YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNAC NA NA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNA XA NA EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
@@ -89,8 +92,9 @@ XMSTART VPP SU NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 
 * PTAT copy and sinks on the pass drain
 * One unit always, a second unit in the high range, so the share follows RANGE.
-* Units of 8/20 keep each copy's error near 0.7 %.
-XMQC YC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* NMOS units of 8/20 keep each copy's error near 0.7 %.
+XMQC1 WC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQC2 YC VPP WC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQCC VNP VPP YC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNCC VNP VNP XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC XC VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
