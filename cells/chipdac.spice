@@ -44,7 +44,7 @@ XON3 GC3 CT3 VNC VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 XOFF3 GC3 CTB3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cascode bias, one unit copied from the diode into a PMOS mirror and a weak NMOS diode
-* The long narrow diode sets VNC so that A0 sits at least 0.14 V above the units' Vdsat.
+* The long narrow diode sets VNC so that A0 sits at least 0.12 V above the units' Vdsat.
 XNBIAS PB IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XPBIAS PB PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPBIASM VNC PB VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -34,7 +34,7 @@ XMSENSEL SENSE RANGEB TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 
 * turnaround, diode side
 * W/L of 5 at the longest bin's L holds the copy to about 0.23 % sigma in the low range.
-* VCP keeps Vsd at least 0.14 V above Vdsat, whose 0.3 to 0.4 V costs no headroom on this side.
+* VCP keeps Vsd at least 0.14 V above Vdsat. The larger Vdsat of this W/L costs no headroom, since IREF0 sits near 1 V.
 XMPD S1 D VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=100 l=20 ad=29 as=29 pd=200.58 ps=200.58
 * L of 4 keeps impact ionisation in the copy cascode under 0.05 % at ff 3.6 V
 XMPDC D VCP S1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
