@@ -1,13 +1,14 @@
 * CleanDot mirror master and cascode bias
 .subckt mirror VDDA VSS IREF VGP VCP
 
-* Master, four units of the channel sources (80 uA), drawn as eight 15 um fingers
+* Master, four source units of two 15 um fingers at 20 uA each, as drawn
+* Four units halve the master's mismatch, which moves all eight channels together.
 XMASTER XM VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2.5 nf=8 ad=48 as=48 pd=126.4 ps=126.4
 * Four cascode units, the current density of a channel cascode at code 8
 XMCASC IREF VCP XM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=28 as=28 pd=82.8 ps=82.8
 
 * Diode tie from the cascode drain to VGP, a two-square met1 link of 0.25 ohm
-* A kit resistor is needed because SPICE cannot join two ports without an element.
+* A kit resistor joins the two ports, because a subcircuit cannot join them by a plain wire.
 RTIE IREF VGP sky130_fd_pr__res_generic_m1 w=0.5 l=1
 
 * Cascode bias current, half a unit copied from VGP (10 uA)
@@ -31,7 +32,7 @@ XWEAK3 W2 VDDA W3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29
 XWEAK4 W3 VDDA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Start-up pull-downs, on while DET is low
-* Without them VGP slews on IREF alone and the low range takes 28 us to settle at slow.
+* They bring VGP and VCP down from VDDA at power-up, so VGP does not slew on IREF alone.
 XKICKP KICK DET VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKICKN KICK DET VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPULLG VGP KICK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
