@@ -12,18 +12,18 @@ XOPAMP VDDA VSS VBG SENSE GATE opamp
 XMPASS D GATE TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * resistor chain, upper segment
-* Eight equal 2.85 um pieces. Their length puts the mid-code channel current 2.6 % below nominal at tt,
-* which centres the worst of the four pairings of process and resistor corner.
-XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
-XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
-XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+* Eight equal 2.85 um pieces. Their length puts the mid-code channel current of the extracted core 2.3 % below
+* nominal at tt, which centres ss with low resistors (+14.6 %) against ff with high resistors (-14.6 %).
+XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=162.9
 
 * resistor chain, lower segment
-XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=162.5
-XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=162.5
+XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=162.9
 
 * range switches, force and sense
 * The sense switches carry no current, so their resistance never enters IR.
