@@ -7,7 +7,7 @@ from cleandot.measure import read_raw, settle_time, target_errors
 from cleandot.spice import deck, environment, rows, run
 
 RAMP_S = 10e-6
-STOP_S = 60e-6
+STOP_S = 40e-6
 VDD_MIN = 3.0
 VDDL_MIN = 1.62
 TOLERANCE = 0.01

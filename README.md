@@ -71,7 +71,7 @@ Rows and parts of the specification that are not met or not built yet are listed
 | VDDL | supply | 1.62 to 1.98 V | logic supply |
 | VBG | input | 1.23 V | reference |
 | RANGE | static | VDDA | 1 gives 2.5 mA, 0 gives 1.25 mA |
-| CT[3:0] | static | VDDA | chip trim code, 8 is mid, 2.5 % a step |
+| CT[3:0] | static | VDDA | chip trim code, 8 is mid, 1/36 of the code-8 current (2.78 %) a step |
 | PTn[3:0] | static | VDDA | pixel trim code of channel n, 8 is mid, 1.6 % a step |
 | CLK, RST_N, DIN[3:0], DEN, STB | input | VDDL | clock, asynchronous reset, gray word, shift enable, strobe |
 | DOUT[3:0], BUSY | output | VDDL | last shift stage for cascading, exposure running |
@@ -85,11 +85,11 @@ Gray level L is loaded as code L - 1. Words are shifted in on each rising CLK wh
 |---|---|---|
 | opamp | cells/opamp.spice | two-stage Miller op-amp, PMOS input pair, beta-multiplier bias with start-up |
 | vtoi | cells/vtoi.spice | forces VBG across a res_high_po chain, force-and-sense range switch, PTAT correction of about 16.5 % with its start-up, cascoded PMOS turnaround that sources IREF0 |
-| chipdac | cells/chipdac.spice | cascoded NMOS diode, fixed branch of 32 units and binary branches of 1 to 8 units switched at the cascode gates |
-| mirror | cells/mirror.spice | wide-swing PMOS cascode master of one 20 uA unit, cascode bias, VGP and VCP decoupling and a start-up pull-down |
+| chipdac | cells/chipdac.spice | cascoded NMOS diode of 9 units, fixed branch of 28 units and binary branches of 1 to 8 units switched at the cascode gates, a gain of 4 at code 8 |
+| mirror | cells/mirror.spice | wide-swing PMOS cascode master of four 20 uA units (IREF = 80 uA), cascode bias, VGP and VCP decoupling and a start-up pull-down |
 | chsrc | cells/chsrc.spice | main source of 109 units, trim sources of 2, 4, 8 and 16 units switched at the gate, shared cascode |
-| outsw | cells/outsw.spice | PMOS steering pair, cross-coupled level shifter with complementary inputs, make-before-break gate drivers, VDDL-presence hold and output clamp |
-| cleandot_core | cells/cleandot_core.spice | mirror and channels 0 and 1, the part that will be drawn |
+| outsw | cells/outsw.spice | PMOS steering pair, cross-coupled level shifter with complementary inputs, make-before-break gate drivers, VDDL-presence hold, output clamp and an OUT bleed while the switch is off |
+| cleandot_core | cells/cleandot_core.spice | mirror and channels 0 and 1, the drawn part, laid out by scripts/layout_core.py |
 | cleandot_analog | cells/cleandot_analog.spice | the analog top level with each channel's estimated VDDA strap, typed out by scripts/analog_top.py |
 | cleandot | cells/cleandot.spice | the macro, cleandot_analog and the sequencer |
 | seq | rtl/seq.sv | exposure sequencer, synthesised by `make seq` to build/seq/seq.spice |

@@ -16,3 +16,51 @@ The first loop bench carried a hand-made copy of vtoi with its loop opened, whic
 
 ## Sequencer skipped counts in the whole-driver runs
 With a 2 ns step ceiling and ngspice's default truncation-error tolerance, some whole-driver runs ended every level-16 pulse after 8 or 9 counts and loaded wrong codes into the second line (the slow corner with Gear integration, tt and fast with trapezoidal integration). The sequencer alone at transistor level and the gate-level netlist in Icarus counted correctly on the same stimulus, so the fault lay in the time steps across the flip-flops' transitions, not in the logic. Runs with trtol = 1 or with a 1 ns ceiling counted correctly. The whole-driver benches now use trtol = 1 with a 2 ns ceiling and trapezoidal integration, which was checked at tt, slow and fast, and the line and typ benches show a skipped count as a charge error of a whole count.
+
+## Turnaround mismatch above its budget
+A turnaround pair of four times the area at the same overdrive (160/8 um) still gave 0.54 % sigma of IREF0 in the low range, against 0.35 %. The pair runs in strong inversion, where the current mismatch falls mainly with length. The pair is now 100/20 um, at 0.23 % sigma in the low range (chain bench, 30 samples at tt).
+
+## PTAT current carried IREF0 error
+The PTAT current, 16.5 % of IREF0, carried 1.8 to 2.3 % of error through its core and two mirror stages, 0.36 % of IREF0 and as much as the turnaround. The PTAT core's NMOS pair is now 32/16 um, its NMOS copies 8/20 um, and each lower PMOS of the core and its copy two 8/20 um devices in series.
+
+## PTAT start-up slowed by the larger core
+With the enlarged PTAT core, start-up took 49.6 us at slow in the low range. The 4/1 um release device let go of the start-up at a few percent of the core current, and the turnaround's cascode bias, fed from the PTAT, starved the turnaround. The release device is now 8/20 um, and start-up takes 15.1 us at slow.
+
+## Phase margin lost to the larger op-amp
+The larger input pair and NMOS load moved the mirror pole down and left a right-half-plane zero, and the V-to-I loop fell to 37 degrees with a 16/16 um second stage. The second stage stays 8/4 um and the nulling resistor is about 27 kohm, which moves the zero into the left half plane, for 65 to 73 degrees over the corners.
+
+## Turnaround headroom at the corners
+The turnaround's doubled Vdsat left its diode 19 mV above Vdsat at slow in the high range. An L = 16 um cascode bias diode overshot and pushed the cascode 185 mV below Vdsat at fast in the low range. L = 11 um leaves at least 85 mV over the corners (refchain).
+
+## Diode connection needs an element
+SPICE cannot join two ports of a subcircuit by a wire, and sign-off rejects ideal elements and the kit's short. The mirror joins IREF to VGP by a two-square met1 resistor (res_generic_m1), which the layout draws under the met1 resistor marker.
+
+## Source fingers of another width landed in another model bin
+The schematic wrote a source unit as one 30 um finger while the layout draws two of 15 um. The two widths fall in different model bins, and the 30 um finger read 0.29 % lower. Every source group in the schematic now has the drawn finger count, and the schematic and extracted core agree within 0.01 % at tt.
+
+## Extraction moved the mid-code current
+Capacitance-only extraction drops the estimated VDDA straps of channels 0 and 1 (+0.17 %), and the drawn finger width adds +0.29 %, so the mid-code current rose by about 0.5 % and ss with low resistors reached +14.85 % against the 15 % row. The resistor chain's pieces were lengthened from 162.5 to 162.9 um, which centres ss with low resistors (+14.61 %) against ff with high resistors (-14.59 %).
+
+## Latch-up spacing at the bottom dummy row
+The n-tap under the top cascode row spanned only that row, so part of the source array's bottom row lay more than 15 um from an n-tap (Magic LU.3). Every cascode row's taps now run the full width of the source array.
+
+## Contacts doubled at a tap ring corner
+Two segments of the n-tap ring both filled the corner with contacts, which broke the contact size and spacing rules. The bottom segment now starts where the left one ends.
+
+## VDDA split in LVS
+The VDDA track of the mirror and switch rows was joined only to its own spine, so it extracted as a net of its own. It now runs to the n-tap ring as well.
+
+## VDDA mesh drop over budget
+The first mesh, 12 um met4 columns over met3 strips with a 12 um entry, dropped 0.58 mV from the entry to a channel's centroid at 2.5 mA. A continuous met3 sheet, 24 um met4 columns and a 48 um entry bring it to 0.16 mV, under the 0.25 mV budget.
+
+## Extracted core slowed the DC benches
+An operating point of the analog top level with the extracted core needs about 500 Newton iterations and took 5.7 s, so sixty trims under mismatch would have cost CI over two CPU hours. The DC decks now use KLU (2.7 s an operating point), and the trim under mismatch runs the core from its schematic cells and skips the code sweep that no sample row reads.
+
+## LED charged while VDDA ramps
+With VDDL up first, about 0.5 pF of the switch's gate overlap and drain junction coupled the VDDA ramp into OUT, 1.2 pC into the LED at fast (0.98 % of a level-1 charge). With VDDA first, the hold clamp's enable rose too slowly. A weak bleed of four long NMOS from OUT to VSS, gated by the switch's own gate, sinks that charge in either supply order and turns off with the switch. The worst is now 0.31 % at slow.
+
+## Start-up target could be a stuck state
+The start-up target was solved with the running state as nodeset, and a stuck state is also a DC solution. It is now solved from fixed intended values on three reference-chain nodes, and the bench fails when the target lies more than 25 % from nominal.
+
+## Command benches failed on a handed-over range
+A range set on the command line reaches a command bench as 0.0 or 1.0, which the benches read as an integer and crashed on. They now read it as a number. A .nodeset or probe on a node that the netlist does not hold was only a warning in ngspice, so a renamed node left a bench unseeded. The benches now fail on it.
