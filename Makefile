@@ -2,6 +2,7 @@
 
 PYTHON ?= .venv/bin/python
 SIGNOFF ?= signoff
+JOBS ?= 2
 CONFIG := signoff/cleandot.toml
 SIGNOFF_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
@@ -53,8 +54,8 @@ layout: venv
 CORE_BENCHES := untrimmed trim pixel led
 
 pex: venv seq layout
-	$(SIGNOFF_PATH) $(SIGNOFF) run signoff/core.toml -j 2
-	$(SIM) $(CORE_BENCHES) --samples 0 -j 2
+	$(SIGNOFF_PATH) $(SIGNOFF) run signoff/core.toml -j $(JOBS)
+	$(SIM) $(CORE_BENCHES) --samples 0 -j $(JOBS)
 
 # Runs outside CI, each recorded under runs/ even when a row misses
 CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high
@@ -62,24 +63,24 @@ CROSSING_BENCHES := untrimmed trim led loop startup pulse
 RECORD := $(PYTHON) benches/record.py
 
 crossings: venv seq layout
-	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2 \
+	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS) \
 		--out build/signoff/crossings; status=$$?; \
 	$(RECORD) --title "CleanDot at the crossings" --folder build/signoff/crossings --out runs/crossings.md \
-		--command "signoff sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j 2" \
+		--command "signoff sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)" \
 		--note "Each block's shortest bench runs at the crossings of the specification's ranges, against the rows of signoff/cleandot.toml." \
 		&& exit $$status
 
 corners: venv seq layout
-	$(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG) typ --corner tt,slow,fast -j 2 --out build/signoff/corners; status=$$?; \
+	$(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG) typ --corner tt,slow,fast -j $(JOBS) --out build/signoff/corners; status=$$?; \
 	$(RECORD) --title "CleanDot typ at every corner" --folder build/signoff/corners --out runs/corners.md \
-		--command "signoff sim $(CONFIG) typ --corner tt,slow,fast -j 2" \
+		--command "signoff sim $(CONFIG) typ --corner tt,slow,fast -j $(JOBS)" \
 		--note "The sixteen-level run is held to its rows at tt, slow and fast." \
 		&& exit $$status
 
 mc: venv seq layout
-	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/mc/mc.toml typ --corner tt --samples 8 -j 2 --out build/signoff/mc; status=$$?; \
+	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/mc/mc.toml typ --corner tt --samples 8 -j $(JOBS) --out build/signoff/mc; status=$$?; \
 	$(RECORD) --title "CleanDot typ under mismatch" --folder build/signoff/mc --out runs/mc.md \
-		--command "signoff sim runs/mc/mc.toml typ --corner tt --samples 8 -j 2" \
+		--command "signoff sim runs/mc/mc.toml typ --corner tt --samples 8 -j $(JOBS)" \
 		--note "Eight samples of the kit's mismatch at tt come from sign-off's fixed seeds, and the nominal run comes with them for the rows of signoff/cleandot.toml." \
 		&& exit $$status
 

@@ -45,22 +45,20 @@ Every figure below comes from one whole `signoff run signoff/cleandot.toml`, mad
 
 ## Getting started
 
-On a fresh machine of the project's kind (Debian with ngspice, Yosys and the sky130A PDK under `$PDK_ROOT`), set up the Python environment, synthesise the sequencer and run the whole driver at typical:
+On a fresh machine of the project's kind (Debian with ngspice, Yosys, Magic, netgen, KLayout and the sky130A PDK under `$PDK_ROOT`), one command sets up the Python environment, synthesises the sequencer, draws the core and runs the whole driver at typical:
 
 ```
-make venv seq && make typ
+make typ
 ```
 
-`make typ` loads the gray levels serially, exposes all 16 levels and prints each LED charge. In the CI run it took 587 s of ngspice analysis on one core, with the other seven cores busy.
-
-Run the tests:
+`make typ` loads the gray levels serially, exposes all 16 levels and prints each LED charge. Run the tests with:
 
 ```
 make test
 ```
 
 The project's sign-off is the `signoff` command, which this project needs on the machine but does not ship.
-`make signoff` runs it on `signoff/cleandot.toml`, and only a last line of SIGNOFF PASS is signed off.
+`make signoff` runs it on `signoff/cleandot.toml` and `make pex` on `signoff/core.toml`, and only a last line of SIGNOFF PASS is signed off.
 Rows and parts of the specification that are not met or not built yet are listed in `signoff/pending`, each with its reason.
 
 ## Pins
@@ -94,11 +92,24 @@ Gray level L is loaded as code L - 1. Words are shifted in on each rising CLK wh
 | cleandot | cells/cleandot.spice | the macro, cleandot_analog and the sequencer |
 | seq | rtl/seq.sv | exposure sequencer, synthesised by `make seq` to build/seq/seq.spice |
 
-Every source unit is a 5 V PMOS of W = 30 um and L = 2.5 um carrying 20 uA. One line run took 530 s of ngspice analysis on one core in the same CI run (line bench at tt, the slower of its two ranges, with the other cores busy). The whole-driver netlist holds 598 analog devices and 276 standard cells of 3,476 transistors, and 1,113 source units, 279 of them in the core (counted by `python3 scripts/count_devices.py` after `make seq`).
+Every source unit is a 5 V PMOS of W = 30 um and L = 2.5 um carrying 20 uA (10 uA in the low range), written in the schematics as two fingers of 15 um, as drawn. The whole-driver netlist holds 630 analog devices and 276 standard cells of 3,476 transistors, and 1,116 source units, 282 of them in the core (counted by `python3 scripts/count_devices.py` after `make seq`).
 
-The benches are in benches/. Plain ngspice decks hold the DC and transient runs, and the Python commands (trim.py, startup.py, loop.py) build their decks from the netlists that sign-off hands them. The measurements they use are in the cleandot package, with tests in tests/.
+The benches are in benches/. Plain ngspice decks hold the DC and transient runs, and the Python commands (trim.py, led.py, startup.py, loop.py, chain.py) build their decks from the netlists that sign-off hands them. waves.py and pulse_charge.py read the transient runs' waveforms. The measurements they use are in the cleandot package, with tests in tests/.
 The design review and its covering runs are in doc/design_review.rst, and the failures met on the way in doc/failures.md.
+
+## Drawn core
+
+The core (the mirror with its four master units and channels 0 and 1 with their pixel DACs) is drawn by `make layout`, which runs scripts/layout_core.py and writes build/layout/cleandot_core.gds. The script draws one source unit and one cascode unit from the kit's layers and places them in arrays:
+
+- The source array holds the 4 master units at its centre, two above and two below its axis, and the 2 x 139 channel units interleaved ABBA along rows and mirrored between row pairs. Every trim bit and the master has its centroid on the array's centre, and each main source lies within 0.16 um of it.
+- A ring of dummy units (gate, drain and source at VDDA) surrounds the source array, and the cascode rows (2 x 125 units and the master's four) have dummy fingers at both ends.
+- VDDA enters at one point at the top and spreads by a met3 sheet and nine met4 columns, symmetric about the array's centre. The script estimates 0.162 mV of drop from the entry to each channel's centroid at 2.5 mA, and 0.163 mV to the master.
+- The VGP and VCP MIM capacitors lie over the cascode rows, and the mirror's NMOS and the trim switches sit in two rows below.
+
+![Drawn core](doc/cleandot_core.png)
+
+The core measures 337 x 440 um and extracts to 1,076 MOS (202 of them dummies), 2 MIM capacitors and one met1 link, against 87 devices in its schematic. signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
 ## Dependencies
 
-ngspice, Yosys, GNU make, Python 3.10 or newer with numpy and scipy (installed into .venv by `make venv`), the sky130A PDK, and the `signoff` command.
+ngspice, Yosys, Magic, netgen, KLayout, GNU make, Python 3.10 or newer with numpy, scipy and the klayout module (installed into .venv by `make venv`), the sky130A PDK, and the `signoff` command.
