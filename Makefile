@@ -9,7 +9,7 @@ SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
 
-.PHONY: all venv netlists seq test typ line signoff layout pex crossings corners mc clean
+.PHONY: all venv netlists seq test typ line signoff layout pex crossings crossings-line corners mc clean
 
 all: netlists seq layout
 
@@ -67,7 +67,18 @@ crossings: venv seq layout
 		--out build/signoff/crossings; status=$$?; \
 	$(RECORD) --title "CleanDot at the crossings" --folder build/signoff/crossings --out runs/crossings.md \
 		--command "signoff sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)" \
-		--note "Each block's shortest bench runs at the crossings of the specification's ranges, against the rows of signoff/cleandot.toml." \
+		--note "Each block's shortest bench runs at the crossings of the specification's ranges, against the rows of signoff/cleandot.toml, with the core on its extraction as in CI. Sign-off labels a run schematic while any block in it is one." \
+		&& exit $$status
+
+# The whole driver at the two crossings where VDDL is lowest and the logic and level shifter slowest
+LINE_CROSSINGS := ss_hot,ss_shifter
+
+crossings-line: venv seq layout
+	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/crossings/crossings.toml line --corner $(LINE_CROSSINGS) --samples 0 -j $(JOBS) \
+		--out build/signoff/crossings_line; status=$$?; \
+	$(RECORD) --title "CleanDot line run at the slow crossings" --folder build/signoff/crossings_line --out runs/crossings_line.md \
+		--command "signoff sim runs/crossings/crossings.toml line --corner $(LINE_CROSSINGS) --samples 0 -j $(JOBS)" \
+		--note "The whole driver, sequencer included, runs at ss 85 C and at ss with VDDA 3.6 V and VDDL 1.62 V, with the core on its extraction. The other three crossings do not run it." \
 		&& exit $$status
 
 corners: venv seq layout

@@ -16,32 +16,46 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/cleandot.toml`, made by `.ci/run` on a clean clone on 2026-12-24 (commit 75039bd), and is copied from its build/signoff/cleandot/spec/table.md. Every row is judged at the tt, slow and fast corners unless its place says otherwise, and every analog block is simulated from its schematic netlist: the core is not drawn yet. Rows that are not built yet (model, uniformity record, logic bench, flow) are left out here and listed in `signoff/pending`.
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (commit 8fd7a56), which ran `signoff run` whole on signoff/cleandot.toml and signoff/core.toml. Each is copied from their build/signoff/NAME/spec/table.md. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. Rows that are not built yet (model, uniformity record, logic bench, flow) are left out here and listed in `signoff/pending`.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| Untrimmed channel current at mid codes, error from nominal (extracted core) | at least -15, at most 15 % | -14.574 % | slow range_hi=1 | met on the schematic |
-| Channel current after chip trim at 27 C, error from nominal over 3.0 to 3.6 V and 0 to 85 C (extracted core) | at least -3, at most 3 % | 1.056 % | slow range_hi=0 | met on the schematic |
-| Chip DAC code 0 against code 8 (extracted core) | at most -15 % | -19.948 % | slow range_hi=1 | met on the schematic |
-| Chip DAC code 15 against code 8 (extracted core) | at least 15 % | 17.414 % | slow range_hi=1 | met on the schematic |
-| Smallest chip DAC step, in % of the code-8 current, so the steps are monotonic (extracted core) | at least 2 % | 2.4667 % | fast range_hi=1 | met on the schematic |
-| Largest chip DAC step, in % of the code-8 current (extracted core) | at most 3 % | 2.5238 % | slow range_hi=0 | met on the schematic |
-| Pixel DAC code 0 against code 8 (extracted core) | at most -10 % | -12.649 % | slow range_hi=1 | met on the schematic |
-| Pixel DAC code 15 against code 8 (extracted core) | at least 10 % | 11.027 % | slow range_hi=1 | met on the schematic |
-| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 % | 0.077404 % | tt range_hi=1, mean of 30 samples | met on the schematic |
-| Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | at most 2 % | 0.24783 % | fast range_hi=1 temp=85 vdd=3.0 | met on the schematic |
-| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.3713 % | fast range_hi=0 | met on the schematic |
-| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.3713 % | fast range_hi=0 | met on the schematic |
-| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | at least -15, at most 15 % | -14.579 % | slow range_hi=1 | met on the schematic |
-| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.1682 % | tt | met on the schematic |
-| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1152 mA | tt | met on the schematic |
-| V-to-I loop phase margin (schematic) | at least 50 deg | 67.284 deg | fast range_hi=0 | met on the schematic |
-| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 12.063 us | slow range_hi=0 | met on the schematic |
-| Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 % | 0.0037 % | slow range_hi=1 | met on the schematic |
-| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 1 % | 0.9805 % | fast range_hi=0 | met on the schematic |
-| Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | at least -3, at most 3 % | -4.288 % | slow range_hi=0 sample 8 | missed on the schematic |
-| Reference chain (IREF) change over VDDA 3.0 to 3.6 V (schematic) | at most 0.3 % | 0.1119 % | slow range_hi=1 | met on the schematic |
-| Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 73.676 mV | fast range_hi=0 | met on the schematic |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| Untrimmed channel current at mid codes, error from nominal (extracted core) | at least -15, at most 15 % | -14.208 % | slow range_hi=1 | extracted core | met |
+| Channel current after chip trim at 27 C, error from nominal over 3.0 to 3.6 V and 0 to 85 C (extracted core) | at least -3, at most 3 % | 1.668 % | fast range_hi=0 | extracted core | met |
+| Chip DAC code 0 against code 8 (extracted core) | at most -15 % | -22.181 % | fast range_hi=1 | extracted core | met |
+| Chip DAC code 15 against code 8 (extracted core) | at least 15 % | 19.379 % | slow range_hi=1 | extracted core | met |
+| Smallest chip DAC step, in % of the code-8 current, so the steps are monotonic (extracted core) | at least 2 % | 2.7554 % | fast range_hi=0 | extracted core | met |
+| Largest chip DAC step, in % of the code-8 current (extracted core) | at most 3 % | 2.7944 % | slow range_hi=0 | extracted core | met |
+| Pixel DAC code 0 against code 8 (extracted core) | at most -10 % | -12.661 % | slow range_hi=1 | extracted core | met |
+| Pixel DAC code 15 against code 8 (extracted core) | at least 10 % | 11.04 % | slow range_hi=1 | extracted core | met |
+| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 % | 0.09608 % | tt range_hi=1, mean of 30 samples | extracted core, kit mismatch on every device | met |
+| Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | at most 2 % | 0.2721 % | slow range_hi=1 temp=85 vdd=3.0 | extracted core | met |
+| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.638 % | fast range_hi=0 | extracted core | met |
+| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.638 % | fast range_hi=0 | extracted core | met |
+| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | at least -15, at most 15 % | -14.337 % | slow range_hi=1 | extracted core | met |
+| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.3337 % | tt | extracted core | met |
+| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1734 mA | tt | extracted core | met |
+| V-to-I loop phase margin (schematic) | at least 50 deg | 64.965 deg | fast range_hi=0 | schematic | met |
+| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 15.138 us | slow range_hi=1 | extracted core | met |
+| Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 % | 0.1544 % | slow range_hi=1 | extracted core | met |
+| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 % | 0.31102 % | slow range_hi=0 | extracted core | met |
+| LED charge outside the pulse windows after the first strobe, worst channel, against a level-1 charge (transistors) | at most 1 % | 0 % | tt range_hi=0 | extracted core | met |
+| LED charge outside the pulse windows after the first strobe in the sixteen-level run, worst channel, against a level-1 charge (transistors) | at most 1 % | 0 % | tt | extracted core | met |
+| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | at least -5, at most 5 % | -2.8898 % | fast range_hi=0 vled=1.7 | extracted core | met |
+| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | at least -5, at most 5 % | -0.301 % | fast range_hi=0 vled=1.7 | extracted core | met |
+| Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | at least -3, at most 3 % | -1.9312 % | slow range_hi=0 sample 13 | schematic core, kit mismatch | met |
+| Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | at most 0.75 % | 0.70979 % | tt range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
+| Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | at most 5 mV | 1.001 mV | tt range_hi=1, sigma of 30 samples | schematic, kit mismatch | met |
+| Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | at most 0.35 % | 0.22979 % | tt range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
+| Reference chain (IREF) change over VDDA 3.0 to 3.6 V (schematic) | at most 0.3 % | 0.089254 % | slow range_hi=0 | schematic | met |
+| Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 85.271 mV | slow range_hi=0 | schematic | met |
+| Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.16901 % | fast iref_ua=40 | extracted core alone | met |
+
+signoff/core.toml also passed Magic and KLayout DRC with no error, LVS, and its planted fault. signoff/cleandot.toml ended SIGNOFF OPEN, with only the rows of signoff/pending open, and both of its planted faults were caught.
+
+### Continuous integration
+
+`.ci/run` took 1,716 s on 8 cores in that run, with two other cores busy on crossing runs, and its processes used 9,342 s of CPU time in all (156 CPU minutes), so a 2-core machine needs about 80 minutes. It runs at most six sign-off runs at once. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a line run at tt held about 3.0 GB (resident size read with ps during the run), so six in parallel stay near 18 GB (an estimate, not measured).
 
 ## Getting started
 
