@@ -124,6 +124,16 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 The core measures 337 x 440 um and extracts to 1,076 MOS (202 of them dummies), 2 MIM capacitors and one met1 link, against 87 devices in its schematic. signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
+## Planted faults
+
+Each fault is a patch under tests/faults/ that sign-off applies to a copy of the project, and the check named must then fail.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| ct_bus_reversed | the chip trim bus wired in reverse bit order in the analog top level | spec:untrimmed_mid (signoff/cleandot.toml) |
+| ptat_startup_removed | the PTAT cell's start-up device left out of vtoi | spec:startup (signoff/cleandot.toml) |
+| bit3_drain_on_x0 | one channel-1 bit-3 unit's drain drawn on channel 0's drain net | lvs (signoff/core.toml) |
+
 ## Dependencies
 
 ngspice, Yosys, Magic, netgen, KLayout, GNU make, Python 3.10 or newer with numpy, scipy and the klayout module (installed into .venv by `make venv`), the sky130A PDK, and the `signoff` command.
