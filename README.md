@@ -124,6 +124,20 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 The core measures 337 x 440 um and extracts to 1,076 MOS (202 of them dummies), 2 MIM capacitors and one met1 link, against 87 devices in its schematic. signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
+## Runs outside CI
+
+These make targets run longer sweeps and write their records under runs/, misses included. Each record names the command and commit that made it.
+
+| Target | What it runs | Record | Worst figures in the last run |
+|---|---|---|---|
+| `make corners` | typ at tt, slow and fast | runs/corners.md | LED charge error -0.71 % (fast), supply current 0.214 mA (fast) |
+| `make mc` | typ at tt, nominal and 8 mismatch samples | runs/mc.md | LED charge error -0.35 % (sample 6), supply current 0.175 mA |
+| `make crossings` | untrimmed, trim, led, loop, startup and pulse at ss 85 C, ff 3.0 V 85 C, ss with VDDA 3.6 V and VDDL 1.62 V, ss with low resistors and ff with high resistors, both ranges | runs/crossings.md | untrimmed +14.61 % (ss, low resistors) and -14.59 % (ff, high resistors), level-1 charge -4.09 % (ff 3.0 V 85 C, low range, LED source 1.7 V) |
+| `make crossings-line` | line at ss 85 C and at ss with VDDA 3.6 V and VDDL 1.62 V, both ranges | runs/crossings_line.md | level-1 charge -0.40 %, channel current -14.40 % (ss 85 C) |
+| `make pex` | signoff/core.toml, and the rows that hold the extracted core (untrimmed, trim, pixel, led) | build/signoff/ | |
+
+Every row held at every crossing. The level-1 charge with the LED source at 1.7 V at ff, 3.0 V and 85 C (-4.09 % against the 5 % row) has the least margin. It is the case where all eight channels turn on together with the least headroom, and its waveforms were not analysed further here. In the line runs of CI the level-1 error stays within 0.64 %. The line bench was not run at the other three crossings.
+
 ## Planted faults
 
 Each fault is a patch under tests/faults/ that sign-off applies to a copy of the project, and the check named must then fail.
