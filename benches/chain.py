@@ -1,12 +1,10 @@
 """Reference chain random error at mid codes."""
 
 import re
-from pathlib import Path
 
 from cleandot import NOMINAL_A
-from cleandot.spice import environment, header, run
+from cleandot.spice import deck, environment, run
 
-ROOT = Path.cwd()
 FIXTURES = ["benches/fixture/pins.spice"]
 IREF0_NOMINAL_A = {"high": 20e-6, "low": 10e-6}
 DAC_GAIN = 4
@@ -62,10 +60,8 @@ def main():
     range_name = "high" if env["range_hi"] else "low"
 
     # Solve the mid-code operating point of this sample
-    includes = "".join(f".include {ROOT / path}\n" for path in FIXTURES)
-    text = ("reference chain at mid codes\n" + header(env["header"]) + f".include {env['netlist']}\n" + includes
-            + CIRCUIT.format(vdd=env["vdd"], led_side=LED_SIDE_V) + ".control\nset num_threads=1\n" + CONTROL + ".endc\n.end\n")
-    values = parse(run(env["folder"], "chain", text))
+    body = CIRCUIT.format(vdd=env["vdd"], led_side=LED_SIDE_V)
+    values = parse(run(env["folder"], "chain", deck(env, "reference chain at mid codes", FIXTURES, body, CONTROL)))
 
     # Print the total and the share of each block
     for name, value in figures(*values, range_name).items():

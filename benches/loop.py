@@ -1,11 +1,9 @@
 """V-to-I loop gain: the vtoi netlist under test, copied with its loop opened at the op-amp's inverting input."""
 
 import re
-from pathlib import Path
 
-from cleandot.spice import environment, header, run
+from cleandot.spice import deck, environment, run
 
-ROOT = Path.cwd()
 FIXTURES = ["benches/fixture/pins.spice"]
 
 CIRCUIT = """* supplies; the converter sources IREF0 into the chip DAC and the mirror master
@@ -55,10 +53,8 @@ def open_loop(netlist):
 def main():
     env = environment()
     netlist = env["netlist"].read_text()
-    includes = "".join(f".include {ROOT / path}\n" for path in FIXTURES)
-    text = ("V-to-I loop gain\n" + header(env["header"]) + f".include {env['netlist']}\n" + includes + open_loop(netlist)
-            + CIRCUIT.format(vdd=env["vdd"]) + ".control\nset num_threads=1\n" + CONTROL + ".endc\n.end\n")
-    output = run(env["folder"], "loop", text)
+    body = open_loop(netlist) + CIRCUIT.format(vdd=env["vdd"])
+    output = run(env["folder"], "loop", deck(env, "V-to-I loop gain", FIXTURES, body, CONTROL))
     found = re.findall(r"^result\s+(\S+)\s+(\S+)\s+(\S+)\s*$", output, re.MULTILINE)
     if len(found) != 1:
         raise SystemExit("the loop run printed no result")
