@@ -117,12 +117,12 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 - The source array holds the 4 master units at its centre, two above and two below its axis, and the 2 x 139 channel units interleaved ABBA along rows and mirrored between row pairs. Every trim bit and the master has its centroid on the array's centre, and each main source lies within 0.16 um of it.
 - A ring of dummy units (gate, drain and source at VDDA) surrounds the source array, and the cascode rows (2 x 125 units and the master's four) have dummy fingers at both ends.
-- VDDA enters at one point at the top and spreads by a met3 sheet and nine met4 columns, symmetric about the array's centre. The script estimates 0.162 mV of drop from the entry to each channel's centroid at 2.5 mA, and 0.163 mV to the master.
+- VDDA enters at one point at the top and spreads by a met3 sheet and nine met4 columns, symmetric about the array's centre. `make layout` prints an estimated 0.162 mV of drop from the entry to each channel's centroid at 2.5 mA, and 0.163 mV to the master.
 - The VGP and VCP MIM capacitors lie over the cascode rows, and the mirror's NMOS and the trim switches sit in two rows below.
 
 ![Drawn core](doc/cleandot_core.png)
 
-The core measures 337 x 440 um and extracts to 1,076 MOS (202 of them dummies), 2 MIM capacitors and one met1 link, against 87 devices in its schematic. signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
+The core measures 337 x 440 um (`make layout`) and extracts to 1,076 MOS (202 of them dummies), 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
 ## Runs outside CI
 
