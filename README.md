@@ -55,7 +55,7 @@ signoff/core.toml also passed Magic and KLayout DRC with no error, LVS, and its 
 
 ### Continuous integration
 
-`.ci/run` took 1,716 s on 8 cores in that run, with two other cores busy on crossing runs, and its processes used 9,342 s of CPU time in all (156 CPU minutes), so a 2-core machine needs about 80 minutes. It runs at most six sign-off runs at once. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a line run at tt held about 3.0 GB (resident size read with ps during the run), so six in parallel stay near 18 GB (an estimate, not measured).
+`.ci/run` took 1,716 s on 8 cores in that run, with two other cores busy on crossing runs, and its processes used 9,342 s of CPU time in all (156 CPU minutes). A second clean-clone run at commit fc35d4e, with the machine otherwise idle, gave the same table in 1,897 s and used 10,449 s of CPU time (174 CPU minutes), so a 2-core machine needs about 90 minutes. It runs at most six sign-off runs at once. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a line run at tt held about 3.0 GB (resident size read with ps during the run), so six in parallel stay near 18 GB (an estimate, not measured).
 
 ## Getting started
 
