@@ -15,18 +15,21 @@ class SimulationError(RuntimeError):
     pass
 
 
-def environment():
-    """Paths and corner that sign-off sets for a command bench."""
+def environment(ranged=True):
+    """Paths and corner that sign-off sets for a command bench; a bench that sets RANGE itself passes ranged=False."""
     try:
-        return {
+        env = {
             "header": Path(os.environ["SIGNOFF_HEADER"]),
             "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
             "folder": Path(os.environ["SIGNOFF_DIR"]),
+            "corner": os.environ["SIGNOFF_CORNER"],
             "vdd": float(os.environ["SIGNOFF_VDD"]),
             "vddl": float(os.environ["SIGNOFF_VDDL"]),
             "temp": float(os.environ["SIGNOFF_TEMP"]),
-            "range_hi": range_flag(os.environ["SIGNOFF_RANGE_HI"]),
         }
+        if ranged:
+            env["range_hi"] = range_flag(os.environ["SIGNOFF_RANGE_HI"])
+        return env
     except KeyError as missing:
         raise SystemExit(f"not run by sign-off: {missing} is not set")
 
