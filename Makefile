@@ -9,7 +9,7 @@ SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
 
-.PHONY: all venv netlists seq test typ line signoff layout pex crossings crossings-line corners mc clean
+.PHONY: all venv netlists seq test typ line signoff layout pex model crossings crossings-line corners mc clean
 
 all: netlists seq layout
 
@@ -56,6 +56,13 @@ CORE_BENCHES := untrimmed trim pixel led
 pex: venv seq layout
 	$(SIGNOFF_PATH) $(SIGNOFF) run signoff/core.toml -j $(JOBS)
 	$(SIM) $(CORE_BENCHES) --samples 0 -j $(JOBS)
+
+# Model fitted at tt, its parameter table, and the files that the datasheet reads
+MODEL_OUT := build/signoff/model
+
+model: venv layout
+	$(SIM) model --corner tt -j $(JOBS) --out $(MODEL_OUT); status=$$?; \
+	$(PYTHON) scripts/model_parameters.py $(MODEL_OUT)/spec/model/tt && exit $$status
 
 # Runs outside CI, each recorded under runs/ even when a row misses
 CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high
