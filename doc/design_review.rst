@@ -162,8 +162,8 @@ The first whole circuit was read cell by cell and bench by bench, run whole on a
    * - T11
      - ``python -m cleandot.trim chip`` printed code 0 for a current in mA typed as A, and code 15 for a current that no code brings within 3 %.
      - Degrades margin (a wrong trim goes unnoticed)
-     - The command will reject a current outside the chip DAC's reach and print the expected residual, together with the pixel trim command.
-     - Pending (``chip_trim_reach`` in signoff/pending)
+     - The command rejects a current that no code brings within half a step (1/72 of the measured current) with an error and a non-zero exit, and prints the expected residual after the code.
+     - tests/test_trim.py (a current in mA typed as A, currents just past each end of the reach, the residual of a known case)
    * - T12
      - The LED charge before the first strobe was 0.98 % of a level-1 charge at fast, against the 1 % row.
      - Degrades margin
