@@ -9,7 +9,7 @@ SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
 
-.PHONY: all venv netlists seq test typ line signoff layout pex crossings crossings-line corners mc clean
+.PHONY: all venv netlists seq test typ line rtl flow signoff layout pex crossings crossings-line corners mc clean
 
 all: netlists seq layout
 
@@ -45,6 +45,13 @@ typ: venv seq layout
 
 line: venv seq layout
 	$(SIM) line --corner tt
+
+# Sequencer RTL against its reference model, and its layout through the stock OpenROAD flow
+rtl: venv
+	$(SIM) rtl
+
+flow: venv
+	PYTHONPATH=. $(PYTHON) benches/flow.py
 
 # Drawn core and its sign-off on Magic's extraction
 layout: venv
