@@ -54,7 +54,7 @@ def main():
         except ReportError as problem:
             raise SystemExit(f"{top}: {problem}")
 
-    # A power-up that is already known would leave the reset untested
+    # Refuse a power-up that is already known, because it leaves the reset untested
     if results["unknown_before_reset"] == 0:
         raise SystemExit("no output was unknown at power-up, so the reset test shows nothing")
 
