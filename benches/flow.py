@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from cleandot.logic import ReportError, route_violations, worst_slack
+from cleandot.logic import ReportError, figures, route_violations, worst_slack
 
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
@@ -98,6 +98,7 @@ def main():
 
     # Time the final layout at each corner in its own process
     slacks = {}
+    derates = []
     for corner in CORNERS:
         liberty = settings[f"{corner.upper()}_LIB_FILES"]
         if len(liberty.split()) != 1 or not Path(liberty).is_file():
@@ -117,6 +118,7 @@ def main():
         try:
             for check in ("setup", "hold"):
                 slacks[f"{check}_slack_{corner}_ns"] = worst_slack(output, f"{check}_slack_ns")
+            derates.append(figures(output, ["derate_pct"], float)["derate_pct"])
         except ReportError as problem:
             raise SystemExit(f"{corner}: {problem}, see {log}")
         print(f"{corner}: {Path(liberty).name}, setup {slacks[f'setup_slack_{corner}_ns']:.3f} ns, "
@@ -125,7 +127,7 @@ def main():
     print(f"violations = {violations}")
     for name, value in slacks.items():
         print(f"{name} = {value:.4f}")
-    print(f"derate_pct = {DERATE_PCT}")
+    print(f"derate_pct = {min(derates):.2f}")
 
 
 if __name__ == "__main__":

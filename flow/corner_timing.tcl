@@ -28,3 +28,4 @@ report_checks -path_delay min -format full_clock_expanded -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"
+puts "derate_pct = [format %.2f [expr {100.0 * $derate}]]"
