@@ -64,3 +64,12 @@ The start-up target was solved with the running state as nodeset, and a stuck st
 
 ## Command benches failed on a handed-over range
 A range set on the command line reaches a command bench as 0.0 or 1.0, which the benches read as an integer and crashed on. They now read it as a number. A .nodeset or probe on a node that the netlist does not hold was only a warning in ngspice, so a renamed node left a bench unseeded. The benches now fail on it.
+
+## Pulse count inflated in the logic testbench
+The first run of the sequencer testbench reported 64,485 pulses compared while its model had made about 14,000. The lists of pulses kept for each channel were static inside the comparison loop, so they grew from one channel to the next. They are now cleared for each channel, and the run compares 14,776 pulses.
+
+## Reset count raced the model
+The testbench counted resets during an exposure by reading the model's running flag just after RST_N fell, while the model clears that flag on the same event. The flag is now read before RST_N is driven low.
+
+## The stock flow timed RST_N as a clocked input
+The flow's first run reported the worst hold at slow on RST_N removal, a check that an asynchronous input does not have. The SDC now bounds RST_N with a 10 ns set_max_delay counted without clock latency and drops its hold check, so the slow hold comes from a DIN path (0.88 ns).
