@@ -3,7 +3,7 @@
 import numpy as np
 
 from cleandot import NOMINAL_A, model
-from cleandot.trim import chip_code
+from cleandot.trim import chip_code, pixel_codes
 
 LEDS = 192
 CHANNELS = 8
@@ -69,9 +69,6 @@ def record(params, rng, pixel_codes):
 
 
 def main():
-    # Imported here so that the tests can load this module and hand record() a stand-in
-    from cleandot.trim import pixel_codes
-
     params = model.nominal_parameters()
     rng = np.random.default_rng(SEED)
     print(f"drawing {LEDS} LEDs within {100 * SPREAD:.0f} % and their channels' mismatch, seed {SEED}")

@@ -292,6 +292,13 @@ def test_uniformity_record_with_a_stand_in():
     assert after < 3.0
 
 
+def test_uniformity_record_with_the_trim_tool():
+    uniformity = load_bench("uniformity")
+    before, after, result = uniformity.record(model.nominal_parameters(), np.random.default_rng(uniformity.SEED), uniformity.pixel_codes)
+    assert not result.warnings
+    assert after < 3.0 < before
+
+
 def test_uniformity_refuses_a_code_out_of_range():
     uniformity = load_bench("uniformity")
 
