@@ -124,6 +124,19 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 The core measures 337 x 440 um (`make layout`) and extracts to 1,076 MOS (202 of them dummies), 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
+## Model
+
+cleandot/model.py models the channel current as the circuit makes it: the chip DAC's fixed branch and binary bits over its diode, the four-unit master, the pixel DAC's 109 main units and binary trim units, the output conductance and the headroom knee, with the steering switch and the LED load in series. It also gives the LED charge of a pulse, whose two edges add a fixed error, and mismatch draws in which each source group's random error is the unit sigma over the square root of its unit count. You can load the fitted parameters with `load_parameters("runs/model/parameters.json")` and call `channel_current(params, chip_code, pixel_code, range_hi, vdda, vled)` or `pulse_charge(params, level, current)`. `pixel_law()` gives the relative current at pixel codes 0 to 15, which `python -m cleandot.trim pixels` uses.
+
+`make model` runs the model bench at tt. It fits the parameters from runs of the reference chain into the extracted core and of a schematic master, channel and steering switch, then compares the model with a separate DC sweep of cleandot_analog over pixel codes 0 to 15 on every channel, and writes doc/model_parameters.md, runs/model/parameters.json and runs/model/pixel.csv. The uniformity record draws 192 LEDs whose output spreads uniformly within 8 %, on 24 chips with the model's mismatch draws, trims each chip and then each pixel with cleandot.trim, and gives the nonuniformity before and after.
+
+| Row | Limit | Figure | Command |
+|---|---|---|---|
+| model_pixel, model against transistors over pixel codes 0 to 15 | at most 1 % | 0.160 % | `signoff sim signoff/cleandot.toml model --corner tt` |
+| uniformity_192 (stretch), 192 modelled LEDs after pixel trim | at most 3 % | 1.62 % (16.90 % before trim) | `signoff sim signoff/cleandot.toml uniformity --corner tt` |
+
+The model bench takes about 48 s of ngspice time (39 s of it in the 16-point sweep of the analog top level), and the uniformity record about 2 s.
+
 ## Runs outside CI
 
 These make targets run longer sweeps and write their records under runs/, misses included. Each record names the command and commit that made it.
@@ -147,6 +160,7 @@ Each fault is a patch under tests/faults/ that sign-off applies to a copy of the
 | ct_bus_reversed | the chip trim bus wired in reverse bit order in the analog top level | spec:untrimmed_mid (signoff/cleandot.toml) |
 | ptat_startup_removed | the PTAT cell's start-up device left out of vtoi | spec:startup (signoff/cleandot.toml) |
 | bit3_drain_on_x0 | one channel-1 bit-3 unit's drain drawn on channel 0's drain net | lvs (signoff/core.toml) |
+| trim_gates_swapped | the gates of the two smallest trim sources swapped in the chsrc schematic | spec:model_pixel (signoff/cleandot.toml) |
 
 ## Dependencies
 
