@@ -73,3 +73,12 @@ The testbench counted resets during an exposure by reading the model's running f
 
 ## The stock flow timed RST_N as a clocked input
 The flow's first run reported the worst hold at slow on RST_N removal, a check that an asynchronous input does not have. The SDC now bounds RST_N with a 10 ns set_max_delay counted without clock latency and drops its hold check, so the slow hold comes from a DIN path (0.88 ns).
+
+## Pixel sweep paid gmin stepping at every code
+Every operating point of the analog top level with the extracted core ends in gmin stepping, about 2.3 to 3 s a point, so sixteen codes by alterparam and reset took 50 s. The model bench decodes the PT pins from one swept node with behavioural sources at the bench side and runs one .dc over the codes, which gives the same currents in 34 to 39 s. Dropping noopiter made it slower (56 s), because the direct Newton attempt still failed at every point.
+
+## Command bench without a range
+A command bench whose rows have no `at` gets no SIGNOFF_RANGE_HI, so the shared environment helper stopped the model bench. The helper now takes the range only where the bench asks for it, and the model bench sets RANGE itself.
+
+## A control variable overwrote a node's vector
+In ngspice a `let` named after a node (iref0, code) replaces that node's vector, and a `save` list carries over to later analyses. The model bench's control variables were renamed, and its pulses run after every operating point.
