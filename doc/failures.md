@@ -81,4 +81,4 @@ Every operating point of the analog top level with the extracted core ends in gm
 A command bench whose rows have no `at` gets no SIGNOFF_RANGE_HI, so the shared environment helper stopped the model bench. The helper now takes the range only where the bench asks for it, and the model bench sets RANGE itself.
 
 ## A control variable overwrote a node's vector
-In ngspice a `let` named after a node (iref0, code) replaces that node's vector, and a `save` list carries over to later analyses. The model bench renames its control variables, and runs its pulses after all of its operating points so that the save list of one analysis does not cut another short.
+In ngspice a `let` named after a node (iref0, code) replaces that node's vector, and a `save` list carries over to later analyses. The model bench renames its control variables, and runs its pulses after all of its operating points so that the pulses' short save list does not apply to the operating points.
