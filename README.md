@@ -137,6 +137,28 @@ cleandot/model.py models the channel current as the circuit makes it: the chip D
 
 The model bench takes about 48 s of ngspice time (39 s of it in the 16-point sweep of the analog top level), and the uniformity record about 2 s.
 
+## Trim
+
+Trim each chip first and then each pixel. Measure channel 0 at chip and pixel codes 8, 27 C and 3.3 V, and give the current in amperes:
+
+```
+python -m cleandot.trim chip --measured 2.31e-3 --range high
+```
+
+It prints the chip code on its first line and `expected_residual_pct` on its second. A current that no code brings within half a step (1/72 of the measured current) is refused with an error and a non-zero exit, which also catches a current in mA typed as A. Then measure each LED's relative optical output at pixel code 8 and write it to a CSV with the header `channel,relative_output`, one line per channel in any order:
+
+```
+python -m cleandot.trim pixels leds.csv
+```
+
+It prints `CHANNEL CODE` for every channel in channel order, then `nonuniformity_before_pct` and `nonuniformity_after_pct`, the predicted (Ymax - Ymin)/(0.5 (Ymax + Ymin)) in %. The codes come from the model's pixel law and minimise the predicted nonuniformity over every common output level. A channel that no code brings within half a step of that level keeps its best code and is named in a warning on stderr. A missing header or column, a value that is not a positive finite number, or a channel that is missing or repeated stops it with an error and nothing on stdout. The cases that tests/test_trim.py and tests/test_pixels.py run are in tests/cases/pixels/.
+
+## Sequencer logic
+
+tests/rtl/seq_tb.sv runs rtl/seq.sv in Icarus against a cycle model written from the sequencer's description, with random words, shift enables, strobes (also while busy and on the edge that ends an exposure) and asynchronous resets at random times, from a fixed seed. It compares ON, DOUT and BUSY at every clock and every ON pulse by channel, start and length. tests/rtl/seq_reset_tb.sv powers the sequencer up with every register unknown, asserts RST_N, and counts the outputs that stay unknown. `make rtl` runs both through the rtl bench (about 5 s).
+
+`make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (flow/config.mk, flow/seq.sdc) to a routed and finished layout, and then times the final layout at the slow and the fast Liberty corner, each in its own OpenROAD process with parasitics extracted, written and read back, and a 5 % derate early and late (flow/corner_timing.tcl). The flow repairs against both corners (CORNERS = slow fast). RST_N is bounded as an asynchronous input, with a 10 ns set_max_delay counted without clock latency and no hold check. The flow took 90 to 112 s of wall time and 111 to 140 s of CPU time on 2 cores in three runs of the flow bench (`signoff sim signoff/cleandot.toml flow`), and timing each corner took under a second. The flow's own `make lvs` is not run, because as installed it stops in KLayout with a pin-count mismatch at the sky130_fd_sc_hd__conb_1 call inside the kit's spare-cell subcircuit in the generated CDL, before any comparison. The sequencer holds no conb_1, and no LVS of the flow's layout was run.
+
 ## Runs outside CI
 
 These make targets run longer sweeps and write their records under runs/, misses included. Each record names the command and commit that made it.
@@ -161,7 +183,8 @@ Each fault is a patch under tests/faults/ that sign-off applies to a copy of the
 | ptat_startup_removed | the PTAT cell's start-up device left out of vtoi | spec:startup (signoff/cleandot.toml) |
 | bit3_drain_on_x0 | one channel-1 bit-3 unit's drain drawn on channel 0's drain net | lvs (signoff/core.toml) |
 | trim_gates_swapped | the gates of the two smallest trim sources swapped in the chsrc schematic | spec:model_pixel (signoff/cleandot.toml) |
+| on_clear_late | each ON cleared once the count has passed the channel's code, one clock late | spec:logic_bench (signoff/cleandot.toml) |
 
 ## Dependencies
 
-ngspice, Yosys, Magic, netgen, KLayout, GNU make, Python 3.10 or newer with numpy, scipy and the klayout module (installed into .venv by `make venv`), the sky130A PDK, and the `signoff` command.
+ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts at `$FLOW_HOME`, Magic, netgen, KLayout, GNU make, Python 3.10 or newer with numpy, scipy and the klayout module (installed into .venv by `make venv`), the sky130A PDK under `$PDK_ROOT`, and the `signoff` command.
