@@ -33,6 +33,12 @@ end
     return text
 
 
+def figure_name(pixel, source):
+    """Channel 0 current at a pixel code and LED source voltage, in mA: current_code8_1v45_ma."""
+    whole, hundredths = divmod(round(source * 100), 100)
+    return f"current_code{pixel}_{whole}v{hundredths:02d}_ma"
+
+
 def main():
     env = environment()
     range_name = "high" if env["range_hi"] else "low"
@@ -54,6 +60,8 @@ def main():
     for pixel in PIXEL_CODES:
         points = [row for row in sweep if int(row[0]) == pixel]
         volts = [row[1] for row in points]
+        for source, current in zip(volts, (row[2] for row in points)):
+            print(f"{figure_name(pixel, source)} = {current * 1e3:.5f}")
         for index, n in enumerate(CHANNELS):
             currents = [row[2 + index] for row in points]
             change = regulation_pct(volts, currents, MIDDLE_VOLTS)

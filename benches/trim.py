@@ -53,6 +53,12 @@ echo "code 8 $&first $&second"
 """
 
 
+def figure_name(channel, supply, temp):
+    """Trimmed error of a channel at a held supply and temperature, in %: trimmed_ch0_3v3_27c_pct."""
+    whole, tenths = divmod(round(supply * 10), 10)
+    return f"trimmed_ch{channel}_{whole}v{tenths}_{temp}c_pct"
+
+
 def main(argv):
     if argv not in ([], ["--mismatch"]):
         raise SystemExit("usage: python benches/trim.py [--mismatch]")
@@ -90,7 +96,10 @@ def main(argv):
         output = run(env["folder"], f"hold_{temp}", deck(env, f"trimmed code at {temp} C", fixtures, "", hold_control(code), temp=temp, vdd=TRIM_VDD))
         for supply, first, second in rows(output, "hold"):
             print(f"hold {supply:.1f} V {temp:3d} C: {first * 1e3:.5f} mA, {second * 1e3:.5f} mA")
-            errors += [error_pct(first, nominal), error_pct(second, nominal)]
+            held = [error_pct(first, nominal), error_pct(second, nominal)]
+            for channel, error in enumerate(held):
+                print(f"{figure_name(channel, supply, temp)} = {error:.4f}")
+            errors += held
     if len(errors) != 2 * len(HOLD_VDD) * len(HOLD_TEMP):
         raise SystemExit(f"{len(errors)} trimmed currents, expected {2 * len(HOLD_VDD) * len(HOLD_TEMP)}")
     print(f"err_pct = {signed_worst(errors):.4f}")

@@ -24,6 +24,7 @@ def main(name):
         print(f"channel {channel}: charge outside the pulse windows {charge:.4f} % of level 1")
     for (line, channel, level, charge), (*_, error) in zip(charges, errors):
         print(f"line {line + 1} channel {channel} level {level:2d}: charge {charge * 1e12:8.3f} pC, error {error:+.3f} %")
+        print(f"charge_line{line + 1}_ch{channel}_level{level}_pc = {charge * 1e12:.4f}")
 
     # Reference nodes at the edge where all eight channels turn on for the last line
     edge = schedule.strobe_time(len(schedule.lines) - 1)
