@@ -9,7 +9,7 @@ SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
 
-.PHONY: all venv netlists seq test typ line signoff layout pex crossings crossings-line corners mc clean
+.PHONY: all venv netlists seq test typ line signoff record datasheet layout pex crossings crossings-line corners mc clean
 
 all: netlists seq layout
 
@@ -17,7 +17,7 @@ venv: .venv/bin/pytest
 
 .venv/bin/pytest: pyproject.toml
 	python3 -m venv .venv
-	.venv/bin/pip install --quiet -e '.[test,layout]'
+	.venv/bin/pip install --quiet -e '.[test,layout,doc]'
 	touch $@
 
 # Regular netlists, fixtures and stimulus typed out by scripts
@@ -95,8 +95,25 @@ mc: venv seq layout
 		--note "Eight samples of the kit's mismatch at tt come from sign-off's fixed seeds, and the nominal run comes with them for the rows of signoff/cleandot.toml." \
 		&& exit $$status
 
+# Whole sign-off run, recorded in runs/signoff.md and runs/signoff/ even when a row misses
+SIGNOFF_RECORD = $(RECORD) --title "CleanDot sign-off" --folder build/signoff/cleandot --out runs/signoff.md \
+	--command "signoff run $(CONFIG)" \
+	--note "Every row of signoff/cleandot.toml is judged at its corners, with the core on its extraction. Sign-off labels a run schematic while any block in it is one."
+
 signoff: venv seq layout
-	$(SIGNOFF_PATH) $(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF_PATH) $(SIGNOFF) run $(CONFIG); status=$$?; \
+	$(SIGNOFF_RECORD) && exit $$status
+
+# Record the last sign-off run again without running it
+record: venv
+	$(SIGNOFF_RECORD)
+
+# Datasheet and its plots from the run records
+# Give DATASHEET_FLAGS="--without pixel" while runs/model/pixel.csv does not exist.
+DATASHEET_FLAGS ?=
+
+datasheet: venv
+	$(PYTHON) scripts/datasheet.py $(DATASHEET_FLAGS)
 
 clean:
 	rm -rf build
