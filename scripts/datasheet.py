@@ -3,6 +3,7 @@
 import argparse
 import csv
 import io
+import importlib
 import math
 import re
 import sys
@@ -322,7 +323,7 @@ def typ_charges(figures):
 def model_charges(parameters, charges):
     """Model charge at each (level, channel) of the run, from cleandot.model, imported only when needed."""
     try:
-        from cleandot import model
+        model = importlib.import_module("cleandot.model")
         load, pulse_charge = model.load_parameters, model.pulse_charge
     except (ImportError, AttributeError) as error:
         raise DatasheetError(f"{parameters} exists, but cleandot.model cannot give load_parameters and pulse_charge: {error}") from None
