@@ -86,7 +86,7 @@ Both steps use the `cleandot.trim` module of this project.
 
 1. Set RANGE to the range you will use, and CT and every PT to 8.
 2. At 27 C and VDDA = 3.3 V, measure the current of channel 0 into its LED (in A).
-3. Run `python -m cleandot.trim chip --measured A --range high` (or `--range low`). It prints the chip code.
+3. Run `python -m cleandot.trim chip --measured A --range high` (or `--range low`). It prints the chip code, and on a second line the expected residual from nominal in %. A current that no code brings within half a step is refused with an error, so a current in mA typed as A cannot pass.
 4. Set CT to that code.
 
 Each chip code moves the current by 1/36 of the code-8 current (2.78 %), from -22.2 % at code 0 to +19.4 % at code 15.
@@ -98,6 +98,8 @@ The code found at 27 C and 3.3 V holds over the whole supply and temperature ran
 2. Write them to a CSV file with the header `channel,relative_output`, one line a channel, each output relative to nominal (1.0 is nominal).
 3. Run `python -m cleandot.trim pixels leds.csv`. It prints a pixel code for each channel, and the nonuniformity (Ymax - Ymin)/(0.5 (Ymax + Ymin)) before and after trim.
 4. Set each PTn to the code printed for channel n.
+
+The codes bring every output as close to one common level as the pixel law allows, and that level is searched for, not fixed at nominal. A channel that no code brings within half a step of the common level keeps its best code and is named in a warning. A file with a missing header or column, a value that is not a positive number, or a channel that is missing or repeated is refused, and no codes are printed.
 
 Each pixel code moves its channel by 1.6 % of the code-8 current, from -12.8 % at code 0 to +11.2 % at code 15.
 
