@@ -170,6 +170,9 @@ These make targets run longer sweeps and write their records under runs/, misses
 | `make crossings` | untrimmed, trim, led, loop, startup and pulse at ss 85 C, ff 3.0 V 85 C, ss with VDDA 3.6 V and VDDL 1.62 V, ss with low resistors and ff with high resistors, both ranges | runs/crossings.md | untrimmed +14.61 % (ss, low resistors) and -14.59 % (ff, high resistors), level-1 charge -4.09 % (ff 3.0 V 85 C, low range, LED source 1.7 V) |
 | `make crossings-line` | line at ss 85 C and at ss with VDDA 3.6 V and VDDL 1.62 V, both ranges | runs/crossings_line.md | level-1 charge -0.40 %, channel current -14.40 % (ss 85 C) |
 | `make pex` | signoff/core.toml, and the rows that hold the extracted core (untrimmed, trim, pixel, led) | build/signoff/ | |
+| `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
+| `make signoff` | `signoff run signoff/cleandot.toml` whole, then its record (also `make record` on the last run) | runs/signoff.md, runs/signoff/ | |
+| `make datasheet` | no simulation: the datasheet's tables and plots from runs/signoff/ and runs/model/ | doc/datasheet.md, doc/datasheet_*.png | |
 
 Every row held at every crossing. The level-1 charge with the LED source at 1.7 V at ff, 3.0 V and 85 C (-4.09 % against the 5 % row) has the least margin. It is the case where all eight channels turn on together with the least headroom, and its waveforms were not analysed further here. In the line runs of CI the level-1 error stays within 0.64 %. The line bench was not run at the other three crossings.
 
