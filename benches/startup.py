@@ -61,9 +61,10 @@ def main():
         print(f"no target to settle to: {problem}")
         sys.exit(1)
 
-    # Ramp the supplies together and every node from zero, step ceiling 20 ns
+    # Ramp the supplies together and every node from zero, step ceiling 50 ns, saving the LED currents only
     body = RAMPS.format(ramp=RAMP_S, vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT
-    control = f"tran 20n {STOP_S} 0 20n uic\nwrite startup.raw\n"
+    saved = " ".join(f"i(vled{n})" for n in CHANNELS)
+    control = f"save time {saved}\ntran 50n {STOP_S} 0 50n uic\nwrite startup.raw {saved}\n"
     run(env["folder"], "startup", deck(env, "start-up from zero", FIXTURES, body, control))
     trace = read_raw(env["folder"] / "startup.raw")
     print(f"ran {len(trace['time'])} points to {trace['time'][-1] * 1e6:.1f} us")
