@@ -16,7 +16,7 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (commit 8fd7a56), which ran `signoff run` whole on signoff/cleandot.toml and signoff/core.toml. Each is copied from their build/signoff/NAME/spec/table.md. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. Rows that are not built yet (model, uniformity record, logic bench, flow) are left out here and listed in `signoff/pending`.
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (commit 255d908), which ran `signoff run` whole on signoff/cleandot.toml and signoff/core.toml. Each is copied from their build/signoff/NAME/spec/table.md, and the run of signoff/cleandot.toml is recorded in runs/signoff.md with every value and printed figure in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -49,6 +49,17 @@ Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (comm
 | Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | at most 0.35 % | 0.22979 % | tt range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
 | Reference chain (IREF) change over VDDA 3.0 to 3.6 V (schematic) | at most 0.3 % | 0.089254 % | slow range_hi=0 | schematic | met |
 | Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 85.271 mV | slow range_hi=0 | schematic | met |
+| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 % | 0.1597 % | tt | model fitted from block runs, against the analog top level with the extracted core | met |
+| Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | at most 3 % (stretch) | 1.6188 % | tt | model, nominal parameters | met |
+| Sequencer RTL against its reference model in Icarus: pulses that differ | at most 0 | 0 | one run, no corner | RTL | met |
+| Sequencer RTL against its reference model in Icarus: pulses compared | at least 1000 | 14776 | one run, no corner | RTL | met |
+| Sequencer outputs that are unknown after reset in Icarus | at most 0 | 0 | one run, no corner | RTL | met |
+| Routing and antenna violations after the OpenROAD flow for sky130hd | at most 0 | 0 | one run, no corner | flow layout | met |
+| Worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 8.5282 ns | slow Liberty | flow layout, extracted RC | met |
+| Worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.8825 ns | slow Liberty | flow layout, extracted RC | met |
+| Worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 9.3797 ns | fast Liberty | flow layout, extracted RC | met |
+| Worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.2683 ns | fast Liberty | flow layout, extracted RC | met |
+| Derate that the flow's timing applied, early and late | at least 5 % | 5 % | slow and fast Liberty | flow layout | met |
 | Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.16901 % | fast iref_ua=40 | extracted core alone | met |
 
 signoff/core.toml also passed Magic and KLayout DRC with no error, LVS, and its planted fault. signoff/cleandot.toml ended SIGNOFF OPEN, with only the rows of signoff/pending open, and both of its planted faults were caught.
