@@ -16,7 +16,7 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (commit 255d908), which ran `signoff run` whole on signoff/cleandot.toml and signoff/core.toml. Each is copied from their build/signoff/NAME/spec/table.md, and the run of signoff/cleandot.toml is recorded in runs/signoff.md with every value and printed figure in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same run.
+Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (commit c8a2363), which ran `signoff run` whole on signoff/cleandot.toml and signoff/core.toml. Each is copied from their build/signoff/NAME/spec/table.md, and the run of signoff/cleandot.toml is recorded in runs/signoff.md with every value and printed figure in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (comm
 | Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.3337 % | tt | extracted core | met |
 | Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1734 mA | tt | extracted core | met |
 | V-to-I loop phase margin (schematic) | at least 50 deg | 64.965 deg | fast range_hi=0 | schematic | met |
-| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 15.138 us | slow range_hi=1 | extracted core | met |
+| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 15.159 us | slow range_hi=1 | extracted core | met |
 | Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 % | 0.1544 % | slow range_hi=1 | extracted core | met |
 | LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 % | 0.31102 % | slow range_hi=0 | extracted core | met |
 | LED charge outside the pulse windows after the first strobe, worst channel, against a level-1 charge (transistors) | at most 1 % | 0 % | tt range_hi=0 | extracted core | met |
@@ -62,11 +62,11 @@ Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (comm
 | Derate that the flow's timing applied, early and late | at least 5 % | 5 % | slow and fast Liberty | flow layout | met |
 | Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.16901 % | fast iref_ua=40 | extracted core alone | met |
 
-signoff/core.toml also passed Magic and KLayout DRC with no error, LVS, and its planted fault. signoff/cleandot.toml ended SIGNOFF OPEN, with only the rows of signoff/pending open, and both of its planted faults were caught.
+Both configurations ended SIGNOFF PASS. signoff/core.toml passed Magic and KLayout DRC with no error, LVS, its row and its planted fault, and signoff/cleandot.toml passed all 39 rows and caught its four planted faults. signoff/pending is empty.
 
 ### Continuous integration
 
-`.ci/run` took 1,716 s on 8 cores in that run, with two other cores busy on crossing runs, and its processes used 9,342 s of CPU time in all (156 CPU minutes). A second clean-clone run at commit fc35d4e, with the machine otherwise idle, gave the same table in 1,897 s and used 10,449 s of CPU time (174 CPU minutes), so a 2-core machine needs about 90 minutes. It runs at most six sign-off runs at once. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a line run at tt held about 3.0 GB (resident size read with ps during the run), so six in parallel stay near 18 GB (an estimate, not measured).
+`.ci/run` took 1,507 s on 8 cores in that run, with the machine otherwise idle, and its processes used 9,190 s of CPU time in all (153 CPU minutes), so a 2-core machine needs about 80 minutes. The rows of signoff/cleandot.toml took 1,260 s and its faults 203 s. signoff/core.toml ran beside it, one simulation at a time, and the whole driver's configuration ran at most 7 simulations at once, the number that CI takes from the free memory at 3.0 GiB a simulation. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a short line run at tt peaked at 2.9 GiB resident (3,040,024 kB, read with /usr/bin/time). The flow bench added 90 to 112 s of wall time and 111 to 140 s of CPU time.
 
 ## Getting started
 

@@ -55,7 +55,7 @@ The three sign-off corners are listed below.
 
 ## Electrical characteristics
 
-Every value in this section comes from the sign-off run `signoff run -j 6 signoff/cleandot.toml` at commit 255d908, finished 2026-12-24 22:24 UTC.
+Every value in this section comes from the sign-off run `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes, finished 2026-12-24 23:01 UTC.
 Min and Max are taken over every corner and condition of a row, and Typ over its runs at tt.
 Where a row has several runs at tt (both ranges, for example), Typ gives their least and greatest value.
 A row with "not run" under Typ is judged at other corners only.
@@ -78,7 +78,7 @@ A row with "not run" under Typ is judged at other corners only.
 | Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | -0.3337 | -0.3337 | -0.3337 | -5 to 5 | % | schematic |
 | Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | 0.1734 | 0.1734 | 0.1734 | at most 0.4 | mA | schematic |
 | V-to-I loop phase margin (schematic) | 64.97 | 69.45 to 69.83 | 73.45 | at least 50 | deg | schematic |
-| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | 4.007 | 5.601 to 7.117 | 15.14 | at most 20 | us | schematic |
+| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | 4.011 | 5.582 to 7.139 | 15.16 | at most 20 | us | schematic |
 | Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | 0.1597 | 0.1597 | 0.1597 | at most 1 | % | schematic |
 | Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | 1.619 | 1.619 | 1.619 | at most 3 (stretch) | % | configured |
 | Sequencer RTL against its reference model in Icarus: pulses that differ | 0 | 0 | 0 | at most 0 |  | configured |
@@ -111,19 +111,19 @@ The parameter's own name says which blocks were extracted, and "transistors" mea
 
 ![Current against LED voltage](datasheet_led.png)
 
-Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 6 signoff/cleandot.toml` at commit 255d908).
+Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes).
 
 ### Current after chip trim
 
 ![Trimmed error over temperature](datasheet_trim.png)
 
-Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 6 signoff/cleandot.toml` at commit 255d908).
+Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes).
 
 ### Charge against gray level
 
 ![Charge against gray level](datasheet_charge.png)
 
-LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 6 signoff/cleandot.toml` at commit 255d908). The model line comes from runs/model/parameters.json.
+LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes). The model line comes from runs/model/parameters.json.
 
 ## Trim procedure
 

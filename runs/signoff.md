@@ -6,9 +6,9 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 
 | Run | |
 |---|---|
-| Command | `signoff run -j 6 signoff/cleandot.toml` |
-| Recorded at commit | 255d908 |
-| Finished | 2026-12-24 22:24 UTC |
+| Command | `signoff run -j 7 signoff/cleandot.toml` |
+| Recorded at commit | c8a2363 with uncommitted changes |
+| Finished | 2026-12-24 23:01 UTC |
 | Rows not met | 0 |
 
 ## Rows
@@ -31,7 +31,7 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 | -0.3337 | % | tt | -0.3337 | -0.3337 | met on the schematic |
 | Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 | 0.1734 | mA | tt | 0.1734 | 0.1734 | met on the schematic |
 | V-to-I loop phase margin (schematic) | at least 50 | 64.965 | deg | fast range_hi=0 | 64.965 | 73.455 | met on the schematic |
-| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 | 15.138 | us | slow range_hi=1 | 4.007 | 15.138 | met on the schematic |
+| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 | 15.159 | us | slow range_hi=1 | 4.0111 | 15.159 | met on the schematic |
 | Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 | 0.1597 | % | tt | 0.1597 | 0.1597 | met on the schematic |
 | Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | at most 3 | 1.6188 | % | tt | 1.6188 | 1.6188 | met (stretch) |
 | Sequencer RTL against its reference model in Icarus: pulses that differ | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -147,12 +147,12 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | loop_phase_margin | slow range_hi=1 | 73.455 | deg | schematic |
 | loop_phase_margin | fast range_hi=0 | 64.965 | deg | schematic |
 | loop_phase_margin | fast range_hi=1 | 65.337 | deg | schematic |
-| startup | tt range_hi=0 | 7.1173 | us | schematic |
-| startup | tt range_hi=1 | 5.6009 | us | schematic |
-| startup | slow range_hi=0 | 13.0105 | us | schematic |
-| startup | slow range_hi=1 | 15.138 | us | schematic |
-| startup | fast range_hi=0 | 5.7093 | us | schematic |
-| startup | fast range_hi=1 | 4.007 | us | schematic |
+| startup | tt range_hi=0 | 7.1389 | us | schematic |
+| startup | tt range_hi=1 | 5.5818 | us | schematic |
+| startup | slow range_hi=0 | 13.0379 | us | schematic |
+| startup | slow range_hi=1 | 15.1585 | us | schematic |
+| startup | fast range_hi=0 | 5.7367 | us | schematic |
+| startup | fast range_hi=1 | 4.0111 | us | schematic |
 | model_pixel | tt | 0.1597 | % | schematic |
 | uniformity_192 | tt | 1.6188 | % | configured |
 | logic_bench | tt | 0.0 |  | configured |
