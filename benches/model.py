@@ -23,18 +23,21 @@ DC_OPTIONS = """* KLU with noopiter, as in the DC fixture: gmin stepping ends ev
 .options klu noopiter
 """
 
-REFERENCE = DC_OPTIONS + """* reference chain into the core, both channel outputs held at the reference headroom
-Vvdda VDDA 0 {vdd}
-Vvbg vbg_s 0 1.23
-Rvbg vbg_s VBG 1k
-Erange range_s 0 VDDA 0 1
-Rrange range_s RANGE 10k
+# Range pin and chip code 8 through the static pins' 10 kohm
+STATIC_PINS = """Rrange range_s RANGE 10k
 Ect3 ct3_s 0 VDDA 0 1
 Rct3 ct3_s CT3 10k
 Rct0 CT0 0 10k
 Rct1 CT1 0 10k
 Rct2 CT2 0 10k
-Xvtoi VDDA 0 VBG RANGE IREF0 vtoi
+"""
+
+REFERENCE = DC_OPTIONS + """* reference chain into the core, both channel outputs held at the reference headroom
+Vvdda VDDA 0 {vdd}
+Vvbg vbg_s 0 1.23
+Rvbg vbg_s VBG 1k
+Erange range_s 0 VDDA 0 1
+""" + STATIC_PINS + """Xvtoi VDDA 0 VBG RANGE IREF0 vtoi
 Xchipdac VDDA 0 IREF0 IREF CT0 CT1 CT2 CT3 chipdac
 
 * channel 0 at pixel code 0, channel 1 at code 8
@@ -111,13 +114,7 @@ Vvddl VDDL 0 {vddl}
 Vvbg vbg_s 0 1.23
 Rvbg vbg_s VBG 1k
 Erange range_s 0 VDDA 0 {range_hi}
-Rrange range_s RANGE 10k
-Ect3 ct3_s 0 VDDA 0 1
-Rct3 ct3_s CT3 10k
-Rct0 CT0 0 10k
-Rct1 CT1 0 10k
-Rct2 CT2 0 10k
-Vcode code 0 0
+""" + STATIC_PINS + """Vcode code 0 0
 Von on_s 0 {vddl}
 """
 
