@@ -228,6 +228,28 @@ def save(figure, path, title, source):
     return path
 
 
+def limit_lines(axis, limit):
+    """Dashed lines at plus and minus a row's limit."""
+    for value in (-limit, limit):
+        axis.axhline(value, color="k", linestyle="--", linewidth=0.8)
+
+
+def value_and_error_axes(plt):
+    """A value panel above an error panel that shares its x axis."""
+    return plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True, height_ratios=[2, 1])
+
+
+def label_value_and_error(top, bottom, value_label, x_label, error_label, limit):
+    """Limit lines, labels, legend and grid of a value and error figure."""
+    limit_lines(bottom, limit)
+    top.set_ylabel(value_label)
+    top.legend()
+    bottom.set_xlabel(x_label)
+    bottom.set_ylabel(error_label)
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+
+
 def plot_pixel(pixel_csv, out):
     """Channel current against pixel code, transistors and model."""
     pixel_csv = Path(pixel_csv)
@@ -244,7 +266,7 @@ def plot_pixel(pixel_csv, out):
 
     # Draw current and model error per channel
     plt = pyplot()
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True, height_ratios=[2, 1])
+    figure, (top, bottom) = value_and_error_axes(plt)
     for index, (channel, rows) in enumerate(sorted(points.items())):
         rows.sort()
         codes = [code for code, *_ in rows]
@@ -254,15 +276,8 @@ def plot_pixel(pixel_csv, out):
                  label="model" if index == 0 else None)
         bottom.plot(codes, [100 * (model / transistor - 1) for _, transistor, model in rows], "-o", markersize=2,
                     linewidth=0.8, label=f"channel {channel}")
-    for limit in (-1, 1):
-        bottom.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-    top.set_ylabel("channel current (mA)")
-    top.legend()
-    bottom.set_xlabel("pixel code")
-    bottom.set_ylabel("model error (%)")
+    label_value_and_error(top, bottom, "channel current (mA)", "pixel code", "model error (%)", 1)
     bottom.legend(fontsize="x-small", ncol=4)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
     return save(figure, out, TITLES["pixel"], shown(pixel_csv))
 
 
@@ -344,7 +359,7 @@ def plot_charge(figures, parameters, out, source):
     model = model_charges(parameters, charges) if Path(parameters).is_file() else None
     levels = [level for level, *_ in charges]
     plt = pyplot()
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True, height_ratios=[2, 1])
+    figure, (top, bottom) = value_and_error_axes(plt)
     top.plot(levels, [charge * 1e12 for _, _, charge, _ in charges], "o", color="0.3", markersize=4, label="transistors (typ, tt)")
     bottom.plot(levels, [100 * (charge / (level * CLOCK_S * current) - 1) for level, _, charge, current in charges], "o",
                 color="0.3", markersize=4)
@@ -353,14 +368,7 @@ def plot_charge(figures, parameters, out, source):
         bottom.plot(levels, [100 * (charge / (level * CLOCK_S * current) - 1) for (level, _, _, current), charge in zip(charges, model)],
                     "-", color="tab:orange")
         source += f" and {Path(parameters).as_posix()}"
-    for limit in (-5, 5):
-        bottom.axhline(limit, color="k", linestyle="--", linewidth=0.8)
-    top.set_ylabel("LED charge (pC)")
-    top.legend()
-    bottom.set_xlabel("gray level")
-    bottom.set_ylabel("charge error (%)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
+    label_value_and_error(top, bottom, "LED charge (pC)", "gray level", "charge error (%)", 5)
     return save(figure, out, TITLES["charge"], source), model is not None
 
 
@@ -399,8 +407,7 @@ def plot_trim(figures, corners, out, source):
             axis.plot(temps, [points[(middle, temp)] for temp in temps], "-o", markersize=3, color=color, label=f"{corner}, {middle:g} V")
             axis.fill_between(temps, [min(points[(volts, temp)] for volts in supplies) for temp in temps],
                               [max(points[(volts, temp)] for volts in supplies) for temp in temps], color=color, alpha=0.2)
-        for limit in (-3, 3):
-            axis.axhline(limit, color="k", linestyle="--", linewidth=0.8)
+        limit_lines(axis, 3)
         axis.set_title("high range (2.5 mA)" if range_hi else "low range (1.25 mA)", fontsize="medium")
         axis.set_xlabel("temperature (C)")
         axis.grid(alpha=0.3)
