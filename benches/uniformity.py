@@ -3,6 +3,7 @@
 import numpy as np
 
 from cleandot import NOMINAL_A, model
+from cleandot import trim
 from cleandot.trim import chip_code, pixel_codes
 
 LEDS = 192
@@ -19,7 +20,7 @@ def nonuniformity_pct(outputs):
     values = np.asarray(list(outputs), dtype=float)
     if values.size < 2 or not np.all(np.isfinite(values)) or not np.all(values > 0):
         raise ValueError(f"nonuniformity needs two or more positive outputs, not {values!r}")
-    return float(100.0 * (values.max() - values.min()) / (0.5 * (values.max() + values.min())))
+    return float(trim.nonuniformity_pct(values))
 
 
 def draw_printhead(params, rng):

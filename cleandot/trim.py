@@ -91,7 +91,7 @@ def pixel_codes(outputs, law):
     held = {}
     best = None
     start = 0
-    for end, (value, channel, code) in enumerate(candidates):
+    for value, channel, _ in candidates:
         held[channel] = held.get(channel, 0) + 1
         while len(held) == len(channels):
             low = candidates[start]
@@ -184,6 +184,8 @@ def main(argv=None):
             print(f"expected_residual_pct = {residual:.3f}")
         else:
             outputs = read_outputs(args.csv)
+
+            # Import the model only here, so that the chip command loads no numpy or scipy
             from cleandot.model import pixel_law
 
             result = pixel_codes(outputs, pixel_law())
