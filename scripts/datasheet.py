@@ -281,14 +281,19 @@ def plot_pixel(pixel_csv, out):
     return save(figure, out, TITLES["pixel"], shown(pixel_csv))
 
 
+def bench_matches(figures, bench, pattern, corners):
+    """(match, corner, conditions, value) of each figure of one bench whose name fits the pattern."""
+    for name, run, figure, value in figures:
+        match = pattern.fullmatch(figure)
+        if name == bench and match:
+            corner, conditions = run_conditions(run, corners)
+            yield match, corner, conditions, value
+
+
 def led_curves(figures, corners):
     """{(corner, temp, pixel code): [(volts, mA)]} from the led bench's figures."""
     curves = {}
-    for bench, run, figure, value in figures:
-        match = LED_FIGURE.fullmatch(figure)
-        if bench != "led" or not match:
-            continue
-        corner, conditions = run_conditions(run, corners)
+    for match, corner, conditions, value in bench_matches(figures, "led", LED_FIGURE, corners):
         key = (corner, conditions.get("temp"), int(match[1]))
         curves.setdefault(key, []).append((int(match[2]) + int(match[3]) / 100, value))
     if not curves:
@@ -375,13 +380,9 @@ def plot_charge(figures, parameters, out, source):
 def trim_curves(figures, corners):
     """{(range_hi, corner): {(volts, temp): error %}} of channel 0 after chip trim."""
     curves = {}
-    for bench, run, figure, value in figures:
-        match = TRIM_FIGURE.fullmatch(figure)
-        if bench != "trim" or not match:
-            continue
-        corner, conditions = run_conditions(run, corners)
+    for match, corner, conditions, value in bench_matches(figures, "trim", TRIM_FIGURE, corners):
         if "range_hi" not in conditions:
-            raise DatasheetError(f"trim run {run} names no range")
+            raise DatasheetError(f"trim run at {corner} with {conditions} names no range")
         key = (int(conditions["range_hi"]), corner)
         curves.setdefault(key, {})[(int(match[1]) + int(match[2]) / 10, int(match[3]))] = value
     if not curves:
