@@ -147,7 +147,7 @@ The first whole circuit was read cell by cell and bench by bench, run whole on a
    * - T8
      - The drawn core extracts to about 1,000 MOS against about 90 in the schematic, so every whole-driver run grows, and eight in parallel would exceed the machine's memory.
      - Blocks CI
-     - One line run on the extracted core was measured first (2.9 GiB resident at its peak), and CI sets the number of sign-off simulations at once from the free memory, at 3.0 GiB each.
+     - One line run on the extracted core was measured first (3.11 GB resident at its peak), and CI runs as many sign-off simulations at once as 20 GB, or the free memory where less, holds at 3.15 GB each.
      - README (time and memory of one line run on the extracted core), ``.ci/run``
    * - T9
      - ``refchain`` probed devices inside the core by name, which the extracted core no longer has.

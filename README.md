@@ -66,7 +66,7 @@ Both configurations ended SIGNOFF PASS. signoff/core.toml passed Magic and KLayo
 
 ### Continuous integration
 
-`.ci/run` took 1,507 s on 8 cores in that run, with the machine otherwise idle, and its processes used 9,190 s of CPU time in all (153 CPU minutes), so a 2-core machine needs about 80 minutes. The rows of signoff/cleandot.toml took 1,260 s and its faults 203 s. signoff/core.toml ran beside it, one simulation at a time, and the whole driver's configuration ran at most 7 simulations at once, the number that CI takes from the free memory at 3.0 GiB a simulation. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a short line run at tt peaked at 2.9 GiB resident (3,040,024 kB, read with /usr/bin/time). The flow bench added 90 to 112 s of wall time and 111 to 140 s of CPU time.
+`.ci/run` took 1,507 s on 8 cores in that run, running seven simulations at once. During that run `free -g` read 20 GiB used (about 21.5 GB), over the 20 GB bound for CI, so CI now holds its runs to 20 GB: it runs as many simulations at once as 20 GB (or the free memory, where that is less) holds at 3.15 GB each, after 1.0 GB for the drawn core's configuration, which runs beside the whole driver's one simulation at a time. That is six on this machine. A clean-clone run at commit 486f4ae with this bound gave the same table, SIGNOFF PASS on both configurations, in 1,873 s on 8 cores, just over the 30 minutes that CI aims at. Its processes used 10,028 s of CPU time (167 CPU minutes), so a 2-core machine needs about 85 minutes, and the machine's used memory, sampled every 20 s, peaked at 19.3 GB. The rows of signoff/cleandot.toml took 1,595 s and its faults 232 s. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a short line run at tt peaked at 3,040,024 kB resident (read with /usr/bin/time). The flow bench added 90 to 112 s of wall time and 111 to 140 s of CPU time.
 
 ## Getting started
 

@@ -84,4 +84,4 @@ A command bench whose rows have no `at` gets no SIGNOFF_RANGE_HI, so the shared 
 In ngspice a `let` named after a node (iref0, code) replaces that node's vector, and a `save` list carries over to later analyses. The model bench renames its control variables, and runs its pulses after all of its operating points so that the pulses' short save list does not apply to the operating points.
 
 ## CI ran past 30 minutes on 8 cores
-With the model, logic and flow benches added, a clean-clone CI took 2,171 s. The rows ran six simulations at once and were bound by CPU, the drawn core's configuration ran only after the whole driver's, and the removed-PTAT fault reran its six start-up runs two at a time at 20 ns steps while saving every node. CI now takes its number of simulations from the free memory (7 on this machine), runs the core's configuration beside the whole driver's, and the start-up bench uses a 50 ns step ceiling and saves only the LED currents, which moved the settle times by at most 0.03 us. The next clean-clone CI took 1,507 s.
+With the model, logic and flow benches added, a clean-clone CI took 2,171 s. The rows ran six simulations at once and were bound by CPU, the drawn core's configuration ran only after the whole driver's, and the removed-PTAT fault reran its six start-up runs two at a time at 20 ns steps while saving every node. The start-up bench now uses a 50 ns step ceiling and saves only the LED currents, which moved the settle times by at most 0.03 us, and the core's configuration runs beside the whole driver's. Seven simulations at once brought CI to 1,507 s, but `free -g` then read 20 GiB used (about 21.5 GB), over the 20 GB bound for CI, so CI now runs as many as 20 GB holds at 3.15 GB each, six on this machine. That run took 1,873 s, just over the 30-minute aim, with memory at 19.3 GB.
