@@ -17,11 +17,11 @@ XTRIM3 X GATE3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=480 l=2.5 nf=32 ad=192 a
 
 * Shared cascode, 125 units of W=20 L=0.5 in five parts, one 20 um finger a unit
 * The master's current density at code 8 and Vdsat near 0.15 V. The short length keeps ID near 2.3 pF.
-XCASC0 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC1 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC2 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC3 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC4 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC0 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC1 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC2 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC3 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC4 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
 
 * Trim gate switches, minimum size because they carry no DC current
 * A transmission gate ties the gate to VGP and a PMOS parks it at VDDA.
