@@ -7,6 +7,7 @@ import sys
 import types
 
 import klayout.db as db
+import numpy
 
 OUTPUT = "build/layout/cleandot_core.gds"
 
@@ -23,13 +24,32 @@ LABELS = {"met1": ((68, 5), (68, 16)), "met2": ((69, 5), (69, 16)),
 # Cuts: size, pitch, and margins to the enclosing shapes
 CUTS = {"licon": (0.17, 0.34), "mcon": (0.17, 0.36), "via1": (0.15, 0.32),
         "via2": (0.2, 0.4), "via3": (0.2, 0.4)}
-SHEET = {"met3": 0.047, "met4": 0.047}
+
+# Sheet ohms and ohms a cut, the kit's nominal values
+SHEET = {"met1": 0.124, "met2": 0.124, "met3": 0.046, "met4": 0.046}
+VIA = {"via1": 4.5}
+STACK = 1 / (1 / SHEET["met2"] + 1 / SHEET["met3"])
 
 # Source unit: two 15 um fingers around a shared drain
 SOURCE_L, SOURCE_W, SOURCE_SD = 2.5, 15.0, 0.8
 SOURCE_PITCH = 2 * (SOURCE_L + SOURCE_SD)
-ROW_PITCH = 27.0
+ROW_PITCH = 30.0
 ROWS, COLUMNS = 8, 36
+
+# Drain tracks under each source row, nearest the row first, and their widths
+# X0 and X1 run the array's full width between spines on both sides. At 1.8 um a row's track costs about
+# 0.4 mV at the channel's share of 2.5 mA. Wider tracks would push the row pitch past 30 um, where Magic finds
+# the bottom of each row too far from the channel taps above and below (LU.3).
+DRAIN_TRACKS = [("XM", 1.0), ("X1", 1.8), ("X0", 1.8)]
+
+# Channel drain spines, met2 and met3 in parallel, mirrored on both sides of the array
+# 6 um keeps the spine's share of the drop near 1 mV with 1.25 mA down each side.
+SPINE_WIDTH = 6.0
+MASTER_SPINE_WIDTH = 2.0
+
+# VDDA straps on met4, one a unit pitch, centred on each source strip
+# The 0.8 um gap lies over the drain strip, so both fingers of every unit are covered whole.
+STRAP_WIDTH = SOURCE_PITCH - 0.8
 
 # Cascode unit: one 20 um finger
 CASCODE_L, CASCODE_W, CASCODE_SD = 1.0, 20.0, 0.7
@@ -62,6 +82,10 @@ DEVICES = [
     ("XCH{c}.XINV{b}N", "n", 1, 0.5, 1, "PTB{c}_{b}", "PT{c}_{b}", "VSS"),
     ("XCH{c}.XPASS{b}N", "n", 1, 0.5, 1, "GATE{c}_{b}", "PT{c}_{b}", "VGP"),
 ]
+# Bias devices whose W and L may still change, and their largest sizes, for which the band keeps room
+ADJUSTABLE = {"XMIRROR.XBIASP", "XMIRROR.XBIASN", "XMIRROR.XBIASM", "XMIRROR.XVCPA1", "XMIRROR.XVCPA2", "XMIRROR.XVCPA3"}
+ADJUSTABLE_LIMIT = (30.0, 20.0)
+
 # name, top plate, area in um2 (the schematic's w times l)
 CAPACITORS = [("XMIRROR.XCVGP", "VGP", 70.7 * 70.7), ("XMIRROR.XCVCP", "VCP", 137.8 * 137.8)]
 
@@ -195,54 +219,87 @@ def source_strip(canvas, x, y):
     canvas.cuts("via2", centre - 0.1, y + 0.2, centre + 0.1, y + SOURCE_W - 0.2)
 
 
+def channel_of(cell):
+    """Channel of a cell in the ABBA pattern, mirrored between row pairs.
+
+    The pattern starts one column in, so the mirror about the array's vertical axis swaps the two channels.
+    """
+    row, column = cell
+    return int(((column + 1) % 4 in (0, 3)) == (row % 4 in (1, 2)))
+
+
+def mirrored(cell):
+    return cell[0], COLUMNS - 1 - cell[1]
+
+
 def source_groups():
     """Group of every cell of the array, by (row, column): master, dummies, and each channel's main and trim units.
 
-    Every group is placed in pairs that are point-symmetric about the array's centre, so each has its centroid there.
-    Channels 0 and 1 take the cells of an ABBA pattern that is mirrored between row pairs.
+    Channel 0 takes its cells in quads that are symmetric about both axes of the array, so every group of four or
+    more units has its centroid on the centre. Channel 1 takes the mirror image of channel 0, group by group.
     """
-    def partner(cell):
-        return ROWS - 1 - cell[0], COLUMNS - 1 - cell[1]
-
-    def channel(cell):
-        row, column = cell
-        return int((column % 4 in (0, 3)) == (row % 4 in (1, 2)))
-
     centre = ((ROWS - 1) / 2, (COLUMNS - 1) / 2)
 
-    def distance(cell):
-        return math.hypot((cell[0] - centre[0]) * ROW_PITCH, (cell[1] - centre[1]) * SOURCE_PITCH)
+    def distance(cells):
+        return sum(math.hypot((row - centre[0]) * ROW_PITCH, (column - centre[1]) * SOURCE_PITCH)
+                   for row, column in cells) / len(cells)
 
     groups = {}
     for row in (ROWS // 2 - 1, ROWS // 2):
         for column in (COLUMNS // 2 - 1, COLUMNS // 2):
             groups[row, column] = "master"
 
-    # Place the odd main unit of each channel beside the master, one mirrored onto the other
-    odd = (ROWS // 2 - 1, COLUMNS // 2 - 2)
-    groups[odd] = f"main{channel(odd)}"
-    groups[partner(odd)] = f"main{1 - channel(odd)}"
+    # Quads of channel 0: a pair about the horizontal axis in an ABBA row, and its image across the vertical
+    # axis in the neighbouring BAAB row
+    quads, spare = [], []
+    for row in (0, ROWS // 2 - 1):
+        partner_row = 1 if row == 0 else ROWS // 2 - 2
+        for column in range(COLUMNS):
+            if channel_of((row, column)) != 0:
+                continue
+            pair = [(row, column), (ROWS - 1 - row, column)]
+            image = [(partner_row, COLUMNS - 1 - column), (ROWS - 1 - partner_row, COLUMNS - 1 - column)]
+            if any(cell in groups for cell in pair):
+                spare = image
+            else:
+                quads.append(pair + image)
+    quads.sort(key=distance)
 
-    # Deal each channel's pairs out to its trim bits, spread over the radius, the rest to the main source
-    lower_half = [(row, column) for row in range(ROWS // 2) for column in range(COLUMNS)]
-    for number in (0, 1):
-        pairs = sorted((cell for cell in lower_half if cell not in groups and partner(cell) not in groups
-                        and channel(cell) == number), key=distance)
-        needed = (MAIN_UNITS - 1) // 2 + sum(TRIM_UNITS) // 2
-        for cell in pairs[needed:]:
-            groups[cell] = groups[partner(cell)] = "dummy"
-        pairs = pairs[:needed]
-        labels = [None] * needed
-        for bit in (3, 2, 1, 0):
-            count = TRIM_UNITS[bit] // 2
-            for k in range(count):
-                spot = int((k + 0.5) * needed / count)
-                while labels[spot] is not None:
-                    spot = (spot + 1) % needed
-                labels[spot] = f"bit{number}_{bit}"
-        for cell, label in zip(pairs, labels):
-            groups[cell] = groups[partner(cell)] = label or f"main{number}"
+    # The pair left over by the master is the smallest trim bit; the innermost quad holds the odd main unit
+    labels = {tuple(spare): "bit0_0"}
+    odd, *quads = quads
+    labels[tuple(odd[:1])] = "main0"
+    labels[tuple(odd[1:])] = "dummy"
+
+    # Deal the trim quads out over the radius, the rest to the main source
+    needed = (MAIN_UNITS - 1) // 4 + sum(TRIM_UNITS[1:]) // 4
+    for quad in quads[needed:]:
+        labels[tuple(quad)] = "dummy"
+    quads = quads[:needed]
+    dealt = [None] * needed
+    for bit in (3, 2, 1):
+        count = TRIM_UNITS[bit] // 4
+        for k in range(count):
+            spot = int((k + 0.5) * needed / count)
+            while dealt[spot] is not None:
+                spot = (spot + 1) % needed
+            dealt[spot] = f"bit0_{bit}"
+    for quad, label in zip(quads, dealt):
+        labels[tuple(quad)] = label or "main0"
+
+    # Channel 1 is the mirror image of channel 0
+    for cells, label in labels.items():
+        for cell in cells:
+            groups[cell] = label
+            groups[mirrored(cell)] = label.replace("0", "1", 1) if label != "dummy" else label
+    if len(groups) != ROWS * COLUMNS or any(channel_of(cell) != group_channel(label)
+                                            for cell, label in groups.items() if label not in ("master", "dummy")):
+        sys.exit("the source groups do not fill the array by channel")
     return groups
+
+
+def group_channel(group):
+    return int(group[4] if group.startswith("main") else group[3])
 
 
 def group_nets(group):
@@ -258,11 +315,12 @@ def group_nets(group):
 
 # Cascode array
 
-def cascode_island(canvas, x, y, units, tap_right):
+def cascode_island(canvas, x, y, units, taps, plate):
     """A row of cascode units with a dummy finger at each end, tied to its end strip.
 
-    Strips alternate between the source (odd, met1 up to the source bus) and the drain (even, met1 down to the
-    drain bus). Returns the x of the source strips, the drain strips and the gate contacts, and the right end.
+    Strips alternate between the source (odd) and the drain (even, met1 down to the drain bus). With a plate the
+    sources rise by via1 to a met2 plate over the whole row, which the caller draws; without one they run up on met1
+    to a source bus. Returns the x of the source strips, the drain strips and the gate contacts, and the right end.
     """
     right = x + (units + 2) * CASCODE_PITCH + CASCODE_SD
     canvas.box("diff", x, y, right, y + CASCODE_W)
@@ -281,7 +339,10 @@ def cascode_island(canvas, x, y, units, tap_right):
         if k in (0, units + 2):
             continue
         if k % 2:
-            canvas.box("met1", centre - 0.2, y + 0.1, centre + 0.2, y + CASCODE_W + 2.6)
+            if plate:
+                canvas.cuts("via1", centre - 0.075, y + 0.35, centre + 0.075, y + CASCODE_W - 0.35)
+            else:
+                canvas.box("met1", centre - 0.2, y + 0.1, centre + 0.2, y + CASCODE_W + 2.6)
             sources.append(centre)
         else:
             canvas.box("met1", centre - 0.2, y - 2.1, centre + 0.2, y + CASCODE_W - 0.1)
@@ -295,8 +356,8 @@ def cascode_island(canvas, x, y, units, tap_right):
     canvas.box("met1", centres[-2] - 0.2, y + 0.1, centres[-1] + 0.2, y + CASCODE_W + 0.78)
 
     # Taps above and below for latch-up, as long as the source array above
-    tap_strip(canvas, x, y + CASCODE_W + 4.2, tap_right, y + CASCODE_W + 4.7, "n")
-    tap_strip(canvas, x, y - 3.2, tap_right, y - 2.7, "n")
+    tap_strip(canvas, taps[0], y + CASCODE_W + 4.2, taps[1], y + CASCODE_W + 4.7, "n")
+    tap_strip(canvas, taps[0], y - 3.2, taps[1], y - 2.7, "n")
     return sources, drains, gates, right
 
 
@@ -404,6 +465,148 @@ def mesh_drops(groups, straps, entry_strap, column_x, top_length):
     return {group: sum(values) / len(values) for group, values in means.items()}, sweep
 
 
+# Drain paths
+
+def cut_count(layer, width, height, margin_x, margin_y):
+    size, pitch = CUTS[layer]
+    count = 1
+    for room in (width - 2 * margin_x, height - 2 * margin_y):
+        count *= int((room - size) / pitch + 1e-6) + 1 if room >= size - 1e-9 else 0
+    return count
+
+
+class Network:
+    """Resistors and injected currents, solved by nodal analysis."""
+
+    def __init__(self):
+        self.nodes, self.edges, self.current = {}, [], {}
+
+    def node(self, key):
+        return self.nodes.setdefault(key, len(self.nodes))
+
+    def wire(self, a, b, ohms):
+        self.edges.append((self.node(a), self.node(b), 1.0 / ohms))
+
+    def inject(self, key, amps):
+        self.current[self.node(key)] = self.current.get(self.node(key), 0.0) + amps
+
+    def solve(self, reference):
+        """Node voltages against the current-weighted mean of the reference nodes, which sink the current."""
+        size = len(self.nodes)
+        matrix, right = numpy.zeros((size, size)), numpy.zeros(size)
+        for a, b, g in self.edges:
+            matrix[a, a] += g
+            matrix[b, b] += g
+            matrix[a, b] -= g
+            matrix[b, a] -= g
+        for index, amps in self.current.items():
+            right[index] = amps
+
+        # Pin node 0, since the injected currents add up to zero
+        matrix[0, :], matrix[0, 0], right[0] = 0.0, 1.0, 0.0
+        volts = numpy.linalg.solve(matrix, right)
+        weights = {self.nodes[key]: -self.current[self.nodes[key]] for key in reference}
+        offset = sum(volts[i] * w for i, w in weights.items()) / sum(weights.values())
+        return {key: volts[i] - offset for key, i in self.nodes.items()}
+
+
+def strip_currents(units, sources, x_first):
+    """Current of each cascode source strip: each real finger takes one unit, half from the strip on either side."""
+    currents = []
+    for centre in sources:
+        k = round((centre - x_first) / CASCODE_PITCH)
+        currents.append(sum(UNIT_CURRENT for finger in (k - 1, k) if 1 <= finger <= units))
+    return currents
+
+
+def drain_paths(plan, groups):
+    """Drop from each source unit's drain to its cascodes at pixel code 8, from the drawn widths and via counts.
+
+    Each conducting unit injects its current into its row's track, and the cascode source strips sink it in
+    proportion to their fingers, since a cascode finger's 1/gm of some kilohms dwarfs the wiring. Drops are taken
+    against the current-weighted mean of those strips. Returns the mean drop of every group, in volts.
+    """
+    offsets = drain_offsets()
+    conducting = {"master", "main0", "main1", "bit0_3", "bit1_3"}
+    drops = {}
+    for net in ("X0", "X1", "XM"):
+        network, units = Network(), []
+        width = offsets[net][1]
+        rows = {}
+        for (row, column), group in groups.items():
+            if group != "dummy" and group_nets(group)[1] == net:
+                drain_x = plan.array_x + (column + 1) * SOURCE_PITCH + 1.5 * SOURCE_SD + SOURCE_L
+                rows.setdefault(row + 1, []).append((drain_x, group, column))
+
+        # Stub from the drain strip down to the track: the strip's met1, two single vias and the met2 between
+        stub_ohms = (SHEET["met1"] * (SOURCE_W / 3 + 1.0) / 0.4 + 2 * VIA["via1"]
+                     + SHEET["met2"] * (-0.9 - offsets[net][0] + 0.32) / 0.3)
+
+        # Row tracks, joined to the spines at both ends or, for the master, at the left
+        sides = {"left": plan.spines[net]} if net == "XM" else {"left": plan.spines[net], "right": plan.right_spines[net]}
+        spine_width = sides["left"][2] - sides["left"][1]
+        joint_ohms = VIA["via1"] / cut_count("via1", spine_width, width, 0.09, 0.06)
+        for i, members in rows.items():
+            y = plan.row_y[i] + offsets[net][0]
+            points = [((sides["left"][1] + sides["left"][2]) / 2, ("spine", "left", y))]
+            if "right" in sides:
+                points.append(((sides["right"][1] + sides["right"][2]) / 2, ("spine", "right", y)))
+            points += [(x, ("unit", i, column)) for x, _, column in members]
+            points.sort()
+            previous = None
+            for x, key in points:
+                track = ("track",) + key[1:] if key[0] == "spine" else key
+                if key[0] == "spine":
+                    network.wire(track, key, joint_ohms)
+                if previous:
+                    network.wire(previous[1], track, SHEET["met1"] * (x - previous[0]) / width)
+                previous = (x, track)
+            for x, group, column in members:
+                amps = UNIT_CURRENT if group in conducting else 0.0
+                network.inject(("unit", i, column), amps)
+                units.append((group, ("unit", i, column), amps * stub_ohms))
+
+        # Spines down to the cascode plate, or to the master's source bus
+        sources, plate = plan.plates[net]
+        if net == "XM":
+            bottom = plate
+            sheet = SHEET["met2"]
+        else:
+            bottom = (plate[0] + plate[1]) / 2
+            sheet = STACK
+        for side in sides:
+            levels = sorted({key[2] for key in network.nodes if key[:2] == ("spine", side)})
+            for low, high in zip([bottom] + levels, levels):
+                network.wire(("spine", side, low), ("spine", side, high), sheet * (high - low) / spine_width)
+
+        # Cascode sources along the plate, or along the master's met1 bus
+        x_first = sources[0] - CASCODE_PITCH
+        currents = strip_currents(MASTER_UNITS if net == "XM" else CASCODE_UNITS, sources, x_first)
+        if net == "XM":
+            entry = (sides["left"][1] + sides["left"][2]) / 2
+            network.wire(("spine", "left", bottom), ("bus", entry), VIA["via1"] / cut_count("via1", spine_width, 1.0, 0.09, 0.06))
+            points = [(entry, ("bus", entry))] + [(x, ("bus", x)) for x in sources]
+            for (x1, a), (x2, b) in zip(points, points[1:]):
+                network.wire(a, b, SHEET["met1"] * (x2 - x1) / 1.0)
+            strip_ohms = SHEET["met1"] * 2.1 / 0.4
+        else:
+            height = plate[1] - plate[0]
+            points = [((sides["left"][1] + sides["left"][2]) / 2, ("spine", "left", bottom))]
+            points += [(x, ("bus", x)) for x in sources]
+            points += [((sides["right"][1] + sides["right"][2]) / 2, ("spine", "right", bottom))]
+            for (x1, a), (x2, b) in zip(points, points[1:]):
+                network.wire(a, b, SHEET["met2"] * (x2 - x1) / height)
+            strip_ohms = VIA["via1"] / cut_count("via1", 0.15, CASCODE_W - 0.7, 0.0, 0.0)
+        for x, amps in zip(sources, currents):
+            network.wire(("bus", x), ("strip", x), strip_ohms)
+            network.inject(("strip", x), -amps)
+        volts = network.solve([("strip", x) for x in sources])
+
+        for group, key, own in units:
+            drops.setdefault(group, []).append(volts[key] + own)
+    return {group: sum(values) / len(values) for group, values in drops.items()}
+
+
 def picture(canvas, placed, path):
     """Render the core with every unit shaded by its group, on layers that are never written to the GDS."""
     import struct
@@ -469,23 +672,30 @@ def floorplan(groups, pmos, nmos):
     regions = [row_nets, {"X0", "ID0", "VCP", "XM", "IREF", "X1", "ID1"}, set(band_nets(pmos)), set(band_nets(nmos)),
                {cap[1] for cap in CAPACITORS}]
     plan.ports = [port for port in PORTS if port not in ("VDDA", "VSS")]
-    order = ["ID1", "ID0", "IREF", "VGP", "VCP", *[p for p in plan.ports if p.startswith("PT")], "X0", "X1", "XM"]
-    order += sorted({net for region in regions for net in region} - set(order) - {"VSS"})
+    order = ["ID1", "ID0", "IREF", "VGP", "VCP", *[p for p in plan.ports if p.startswith("PT")], "XM"]
+    order += sorted({net for region in regions for net in region} - set(order) - {"VSS", "X0", "X1"}) + ["X1", "X0"]
 
-    # Spines: the two outputs on met3, the rest on met2
+    # Spines: the two outputs on met3, the channel drains on met2 and met3 nearest the array, the rest on met2
     # Ports keep 3 um apart so that their labels can be read on the picture.
     plan.spines, x = {}, 7.0
     for net in order:
         if net not in plan.ports and sum(net in region for region in regions) < 2:
             continue
-        layer = "met3" if net in ("ID0", "ID1") else "met2"
-        width = 4.0 if layer == "met3" else 2.0 if net in ("X0", "X1") else 0.4
+        layer = "met3" if net in ("ID0", "ID1") else "stack" if net in ("X0", "X1") else "met2"
+        width = {"met3": 4.0, "stack": SPINE_WIDTH}.get(layer, MASTER_SPINE_WIDTH if net == "XM" else 0.4)
         plan.spines[net] = [layer, x, x + width, None, None]
-        x += width + (1.0 if layer == "met3" else 2.6 if net in plan.ports else 0.5)
+        x += width + (1.0 if width >= 2.0 else 2.6 if net in plan.ports else 0.5)
         if net == "ID0":
             x += 1.0
     plan.array_x = x + 4.0
     plan.array_right = plan.array_x + (COLUMNS + 2) * SOURCE_PITCH + SOURCE_SD
+    plan.centre_x = (plan.array_x + plan.array_right) / 2
+
+    # The channel spines again on the right, mirrored about the array's centre
+    plan.right_spines = {}
+    for net in ("X0", "X1"):
+        layer, low, high = plan.spines[net][:3]
+        plan.right_spines[net] = [layer, 2 * plan.centre_x - high, 2 * plan.centre_x - low, None, None]
 
     # Heights, bottom to top
     plan.nmos_track_y = {net: 3.5 + 0.6 * k for k, net in enumerate(band_nets(nmos))}
@@ -499,10 +709,22 @@ def floorplan(groups, pmos, nmos):
     return plan
 
 
+def drain_offsets():
+    """Centre of each drain track, below the bottom of its row."""
+    offsets, top = {}, -1.5
+    for net, width in DRAIN_TRACKS:
+        offsets[net] = (top - width / 2, width)
+        top -= width + 0.4
+    return offsets
+
+
 def draw_sources(canvas, plan, groups, tracks, placed):
-    """Source array with its dummy ring; every gate and drain goes up or down its column to its row's track."""
+    """Source array with its dummy ring; every gate and drain goes up or down its column to its row's track.
+
+    The channel drain tracks run between the spines on both sides, the master's from the left spine to its units.
+    """
     gate_order = ["VGP"] + [f"GATE{c}_{b}" for c in (0, 1) for b in range(4)]
-    drain_order = ["X0", "X1", "XM"]
+    offsets = drain_offsets()
     counts = {}
     for i, y in enumerate(plan.row_y):
         ends = {}
@@ -517,11 +739,12 @@ def draw_sources(canvas, plan, groups, tracks, placed):
                 continue
             gate_net, drain_net = group_nets(group)
             gate_y = y + 17.6 + 0.6 * gate_order.index(gate_net)
-            drain_y = y - 3.7 + 0.9 * drain_order.index(drain_net)
+            drain_y = y + offsets[drain_net][0]
             stub(canvas, gate, y + SOURCE_W + 0.6, gate_y)
             stub(canvas, drain, y - 0.9, drain_y)
             ends[gate_net, gate_y, 0.3] = max(ends.get((gate_net, gate_y, 0.3), 0), gate + 0.3)
-            ends[drain_net, drain_y, 0.6] = max(ends.get((drain_net, drain_y, 0.6), 0), drain + 0.4)
+            key = (drain_net, drain_y, offsets[drain_net][1])
+            ends[key] = max(ends.get(key, 0), drain + 0.4) if drain_net == "XM" else None
         source_strip(canvas, plan.array_x + (COLUMNS + 2) * SOURCE_PITCH, y)
         canvas.box("psdm", plan.array_x - 0.125, y - 0.125, plan.array_right + 0.125, y + SOURCE_W + 0.125)
         canvas.box("nsdm", plan.array_x - 0.125, y + 16.375, plan.array_right + 0.125, y + 17.125)
@@ -531,17 +754,38 @@ def draw_sources(canvas, plan, groups, tracks, placed):
 
 
 def draw_cascodes(canvas, plan, tracks, placed):
-    """Cascode islands of channel 1, the master and channel 0, each with its source bus, drain bus and VCP track."""
+    """Cascode islands of channel 1, the master and channel 0, each with its drain bus and VCP track.
+
+    A channel's island sits centred under the array, its sources on a met2 plate that meets the spines at both
+    ends. Fed from both ends, the plate's drop is symmetric about the array's centre as a feed at its middle would
+    be, and no met2 collector has to cross the other islands to reach the middle. The master's island sits at the
+    left end, its sources on a met1 bus from its spine.
+    """
     right_end = plan.array_x
+    plan.plates = {}
     islands = ((CASCODE_UNITS, "X1", "ID1", "main1"), (MASTER_UNITS, "XM", "IREF", "master"),
                (CASCODE_UNITS, "X0", "ID0", "main0"))
     for y, (units, source_net, drain_net, group) in zip(plan.cascode_y, islands):
-        sources, drains, gates, right = cascode_island(canvas, plan.array_x, y, units, plan.array_right)
-        placed.append((group, plan.array_x, y, right, y + CASCODE_W))
+        channel = units == CASCODE_UNITS
+        x = plan.array_x
+        if channel:
+            x = round((plan.centre_x - ((units + 2) * CASCODE_PITCH + CASCODE_SD) / 2) * 200) / 200
+        sources, drains, gates, right = cascode_island(canvas, x, y, units, (plan.array_x, plan.array_right), channel)
+        placed.append((group, x, y, right, y + CASCODE_W))
         right_end = max(right_end, right)
         for gate in gates:
             stub(canvas, gate, y + CASCODE_W + 0.6, y + CASCODE_W + 3.35)
-        tracks.append((source_net, y + CASCODE_W + 2.1, None, sources[-1] + 0.2, 1.0))
+        if channel:
+            low, high = plan.spines[source_net][1], plan.right_spines[source_net][2]
+            plate = (y + 0.3, y + CASCODE_W - 0.3)
+            canvas.box("met2", low, plate[0], high, plate[1])
+            for spine in (plan.spines[source_net], plan.right_spines[source_net]):
+                via2(canvas, spine[1], plate[0], spine[2], plate[1])
+                reach(spine, *plate)
+            plan.plates[source_net] = (sources, plate)
+        else:
+            tracks.append((source_net, y + CASCODE_W + 2.1, None, sources[-1] + 0.2, 1.0))
+            plan.plates[source_net] = (sources, y + CASCODE_W + 2.1)
         tracks.append((drain_net, y - 1.6, None, drains[-1] + 0.2, 1.0))
         tracks.append(("VCP", y + CASCODE_W + 3.35, None, gates[-1] + 0.3, 0.3))
     return right_end
@@ -551,39 +795,63 @@ def draw_bands(canvas, plan, pmos, nmos, tracks):
     """Mirror devices and switches in two rows, each terminal down its column to the track of its net."""
     right_end = plan.array_x
     for band, base, track_y in ((pmos, plan.pmos_y, plan.pmos_track_y), (nmos, plan.nmos_y, plan.nmos_track_y)):
-        x, reach = plan.array_x, {}
+        x, reach, columns = plan.array_x, {}, []
         for device in band:
             terminals, x = band_device(canvas, x, base, device)
             for tx, ty, net in terminals:
                 stub(canvas, tx, ty, track_y[net])
+                columns.append(tx)
                 low, high = reach.get(net, (tx, tx))
                 reach[net] = (min(low, tx), max(high, tx))
             x += 1.0
         right_end = max(right_end, x)
+        growth = sum(ADJUSTABLE_LIMIT[1] - device[3] for device in band if device[0] in ADJUSTABLE)
+        plan.band_room = min(getattr(plan, "band_room", math.inf), plan.array_right - x - growth)
+        if plan.band_room < 0:
+            sys.exit("the mirror band leaves no room for its bias devices to grow")
 
         # Run VDDA of the PMOS to the n-tap ring and VSS to the p-tap ring
         for net, (low, high) in reach.items():
             start = {"VDDA": 4.4 if band is pmos else None, "VSS": 0.9}.get(net, low - 0.3)
-            tracks.append((net, track_y[net], start, high + 0.3, 0.3))
+            end = plan.array_right + 1.0 if net == "VDDA" and band is pmos else high + 0.3
+            tracks.append((net, track_y[net], start, end, 0.3))
+
+        # Lift the PMOS band's VDDA to the met3 sheet at both ends of the band, clear of the capacitors above
+        if band is pmos:
+            y = track_y["VDDA"]
+            plan.band_stacks = []
+            for x in (plan.array_x, plan.array_right):
+                canvas.box("met2", x - 0.9, y - 0.225, x + 0.9, y + 0.225)
+                count = canvas.cuts("via1", x - 0.9, y - 0.15, x + 0.9, y + 0.15, 0.085, 0.075)
+                count += canvas.cuts("via2", x - 0.9, y - 0.225, x + 0.9, y + 0.225, 0.085, 0.0)
+                plan.band_stacks.append(count)
     return right_end
 
 
 def draw_tracks(canvas, plan, tracks):
-    """Met1 tracks, each joined to its spine where it has one."""
+    """Met1 tracks, each joined to its spine where it has one; a track with no end runs on to the right spine."""
     for net, y, x1, x2, width in tracks:
         if net in plan.spines:
-            layer, low, high = plan.spines[net][:3]
-            x1 = low - 0.1 if x1 is None else min(x1, low - 0.1)
-            reach(plan, net, y - width / 2, y + width / 2)
-            if layer == "met3":
-                canvas.box("met2", low, y - width / 2, high, y + width / 2)
-                via2(canvas, low, y - width / 2, high, y + width / 2)
-            via1(canvas, low, y - width / 2, high, y + width / 2)
+            x1 = plan.spines[net][1] - 0.1 if x1 is None else min(x1, plan.spines[net][1] - 0.1)
+            joint(canvas, plan.spines[net], y, width)
+        if x2 is None:
+            x2 = plan.right_spines[net][2] + 0.1
+            joint(canvas, plan.right_spines[net], y, width)
         canvas.box("met1", x1, y - width / 2, x2, y + width / 2)
 
 
-def reach(plan, net, low, high):
-    spine = plan.spines[net]
+def joint(canvas, spine, y, width):
+    """Vias from a met1 track to the spine that it crosses."""
+    layer, low, high = spine[:3]
+    reach(spine, y - width / 2, y + width / 2)
+    if layer == "met3":
+        canvas.box("met2", low, y - width / 2, high, y + width / 2)
+    if layer in ("met3", "stack"):
+        via2(canvas, low, y - width / 2, high, y + width / 2)
+    via1(canvas, low, y - width / 2, high, y + width / 2)
+
+
+def reach(spine, low, high):
     spine[3] = high if spine[3] is None else max(spine[3], high)
     spine[4] = low if spine[4] is None else min(spine[4], low)
 
@@ -614,23 +882,25 @@ def draw_capacitors(canvas, plan):
         canvas.box("met3", low - 0.6, lead_y - 1.5, high + 0.6, lead_y + 1.5)
         via2(canvas, low, lead_y - 1.4, high, lead_y + 1.4)
         via3(canvas, low - 0.6, lead_y - 1.5, high + 0.6, lead_y + 1.5)
-        reach(plan, net, lead_y - 1.5, lead_y + 1.5)
+        reach(plan.spines[net], lead_y - 1.5, lead_y + 1.5)
     if x - 3.0 > plan.array_right - 3.0:
         sys.exit("the capacitors do not fit over the arrays")
+    plate_bottom = min(plate_bottom, plan.pmos_track_y["VDDA"] - 1.0)
     canvas.box("met3", plan.array_x - 1.0, plate_bottom, plan.array_right + 1.0, plate_top + 1.0)
 
 
 def draw_mesh(canvas, plan):
-    """VDDA on a met3 sheet and nine met4 columns symmetric about the array's centre, entering at the top."""
-    centre = (plan.array_x + plan.array_right) / 2
-    straps = [(centre + (k - 4) * 27.5 - 12.0, centre + (k - 4) * 27.5 + 12.0) for k in range(9)]
+    """VDDA on a met3 sheet and met4 straps on the unit grid, entering at the top of the array's centre."""
+    strips = [plan.array_x + SOURCE_SD / 2 + j * SOURCE_PITCH for j in range(COLUMNS + 3)]
+    straps = [(x - STRAP_WIDTH / 2, x + STRAP_WIDTH / 2) for x in strips]
     bottom, top = plan.row_y[0] - 5.0, plan.row_y[-1] + 21.0
-    canvas.box("met3", plan.array_x - 1.0, bottom, plan.array_right + 1.0, top)
+    sheet = (plan.array_x - 1.0, plan.array_right + 1.0)
+    canvas.box("met3", sheet[0], bottom, sheet[1], top)
     for low, high in straps:
         canvas.box("met4", low, bottom, high, top)
         for y in plan.row_y:
-            via3(canvas, low, y + 6.0, high, y + 9.0)
-    entry = (centre - 24.0, centre + 24.0)
+            via3(canvas, max(low, sheet[0]), y + 6.0, min(high, sheet[1]), y + 9.0)
+    entry = (plan.centre_x - 24.0, plan.centre_x + 24.0)
     canvas.box("met4", entry[0], plan.row_y[-1] + 8.0, entry[1], plan.top)
     canvas.label("met4", "VDDA", entry[0], plan.top - 1.0, entry[1], plan.top)
     return straps, entry
@@ -648,10 +918,12 @@ def draw_rings(canvas, plan):
         canvas.cuts("mcon", x1, y1, x2, y2, 0.2, 0.2)
         canvas.box("met1", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
 
-    # The top row's channel tap closes the ring
+    # Close the ring on the top row's channel tap, and join it on met1 to that row's source strips
     for x1, x2 in ((left + 0.6, plan.array_x), (plan.array_right, ring_right)):
         tap_strip(canvas, x1, ring_top, x2, ring_top + 0.5, "n")
+        canvas.cuts("mcon", x1, ring_top, x2, ring_top + 0.5, 0.2, 0.1)
     canvas.box("nsdm", left - 0.125, ring_top - 0.125, ring_right + 0.725, ring_top + 0.625)
+    canvas.box("met1", left - 0.1, ring_top - 0.1, ring_right + 0.7, ring_top + 0.6)
 
     for x1, y1, x2, y2 in ((1.0, 1.0, 1.6, top - 1.0), (right - 1.6, 1.0, right - 1.0, top - 1.0),
                            (1.6, 1.0, right - 1.6, 1.6), (1.6, top - 1.6, right - 1.6, top - 1.0)):
@@ -670,15 +942,38 @@ def draw_ports(canvas, plan):
     canvas.box("met1res", middle - 0.5, tie_y - 0.25, middle + 0.5, tie_y + 0.25)
     for net in ("IREF", "VGP"):
         via1(canvas, plan.spines[net][1], tie_y - 0.25, plan.spines[net][2], tie_y + 0.25)
-        reach(plan, net, tie_y - 0.25, tie_y + 0.25)
-    for net, (layer, low, high, upper, lower) in plan.spines.items():
+        reach(plan.spines[net], tie_y - 0.25, tie_y + 0.25)
+    for net, (layer, low, high, upper, lower) in [*plan.spines.items(), *plan.right_spines.items()]:
         if net in plan.ports:
             canvas.label(layer, net, low, 0.0, high, 0.5, upright=True, size=2.4)
             lower = 0.0
-        canvas.box(layer, low, lower - 0.2, high, upper + 0.2)
+        for name in ("met2", "met3") if layer == "stack" else (layer,):
+            canvas.box(name, low, lower - 0.2, high, upper + 0.2)
 
 
-def report(groups, counts, devices, plan, straps, entry):
+def metal_net_count(canvas, probes):
+    """Number of distinct nets among probe points (layer, x, y), joined through metal and vias alone.
+
+    Via3 inside a capacitor reaches its top plate only, so it joins nothing here.
+    """
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(canvas.layout, canvas.cell, []))
+    layers = {name: l2n.make_layer(canvas.index[name], name) for name in ("met1", "via1", "met2", "via2", "met3", "met4")}
+    layers["via3"] = l2n.make_layer(canvas.index["via3"], "via3_drawn") - l2n.make_layer(canvas.index["capm"], "capm")
+    l2n.register(layers["via3"], "via3")
+    for lower, cut, upper in (("met1", "via1", "met2"), ("met2", "via2", "met3"), ("met3", "via3", "met4")):
+        for name in (lower, cut, upper):
+            l2n.connect(layers[name])
+        l2n.connect(layers[lower], layers[cut])
+        l2n.connect(layers[cut], layers[upper])
+    l2n.extract_netlist()
+    nets = set()
+    for layer, x, y in probes:
+        net = l2n.probe_net(layers[layer], db.DPoint(x, y))
+        nets.add(net.cluster_id if net else None)
+    return len(nets)
+
+
+def report(canvas, groups, counts, devices, plan, straps, entry):
     dummies = counts["dummy"]
     fingers = 2 * sum(counts.values()) + 2 * CASCODE_UNITS + MASTER_UNITS + 6 + sum(device[4] for device in devices)
     print(f"  source units: master {counts['master']}, main {counts['main0']} + {counts['main1']}, "
@@ -686,21 +981,70 @@ def report(groups, counts, devices, plan, straps, entry):
           f"dummies {dummies}")
     print(f"  cascode units: {2 * CASCODE_UNITS} + {MASTER_UNITS}, dummy fingers 6")
     print(f"  MOS fingers drawn: {fingers} ({2 * dummies + 6} of them dummies), capacitors {len(CAPACITORS)}")
+    matched = ["master", "main0", "main1"] + [f"bit{c}_{b}" for b in range(4) for c in (0, 1)]
 
-    print("  centroid from the array's centre, um:")
+    # Centroid and second moment of each group
+    print("  placement from the array's centre, um: centroid x, y and second moment x2, y2 in um2")
     middle = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
-    for group in ["master", "main0", "main1"] + [f"bit{c}_{b}" for c in (0, 1) for b in range(4)]:
+    for group in matched:
         cells = [cell for cell, name in groups.items() if name == group]
-        dx = sum(column - middle[0] for _, column in cells) / len(cells) * SOURCE_PITCH
-        dy = sum(row - middle[1] for row, _ in cells) / len(cells) * ROW_PITCH
-        print(f"    {group:7s} {len(cells):3d} units  x {dx:+.3f}  y {dy:+.3f}")
+        xs = [(column - middle[0]) * SOURCE_PITCH for _, column in cells]
+        ys = [(row - middle[1]) * ROW_PITCH for row, _ in cells]
+        print(f"    {group:7s} {len(cells):3d} units  x {sum(xs) / len(xs):+7.3f}  y {sum(ys) / len(ys):+7.3f}"
+              f"  x2 {sum(v * v for v in xs) / len(xs):7.0f}  y2 {sum(v * v for v in ys) / len(ys):7.0f}")
+
+    # Met4 over the gates of each group
+    met4 = db.Region(canvas.cell.begin_shapes_rec(canvas.index["met4"]))
+    print("  met4 over the gates:", end="")
+    for group in matched:
+        gates = db.Region()
+        for (row, column), name in groups.items():
+            if name == group:
+                x, y = plan.array_x + (column + 1) * SOURCE_PITCH, plan.row_y[row + 1]
+                for left in (x + SOURCE_SD, x + 2 * SOURCE_SD + SOURCE_L):
+                    gates.insert(db.Box(grid(left), grid(y), grid(left + SOURCE_L), grid(y + SOURCE_W)))
+        print(f" {group} {100.0 * (gates & met4).area() / gates.area():.1f} %", end="")
+    print()
+
+    # Drain paths against the VDDA mesh
+    current = (MAIN_UNITS + TRIM_UNITS[3]) * UNIT_CURRENT
+    master_current = MASTER_UNITS * UNIT_CURRENT
+    drops = drain_paths(plan, groups)
+    print(f"  drain paths, source units to their cascodes at pixel code 8 ({current * 1e3:.1f} mA a channel, "
+          f"{master_current * 1e6:.0f} uA in the master):")
+    for group in matched:
+        amps = master_current if group == "master" else current
+        print(f"    {group:7s} {drops[group] * 1e3:6.3f} mV, {drops[group] / amps:6.3f} ohm at {amps * 1e3:.2f} mA")
+    against_master = max(abs(drops[group] - drops["master"]) for group in matched[1:])
+    within = max(max(values) - min(values) for values in
+                 ([drops[group] for group in matched[1:] if group_channel(group) == c] for c in (0, 1)))
+    print(f"    worst difference against the master {against_master * 1e3:.3f} mV, between one channel's groups "
+          f"{within * 1e3:.3f} mV (budget 3 mV)")
+    weighted = {c: (MAIN_UNITS * drops[f"main{c}"] + TRIM_UNITS[3] * drops[f"bit{c}_3"]) / (MAIN_UNITS + TRIM_UNITS[3])
+                for c in (0, 1)}
+    # A unit loses 0.04 to 0.07 % of its current a mV of Vds at the slow corner.
+    for c in (0, 1):
+        excess = (weighted[c] - drops["master"]) * 1e3
+        print(f"    channel {c} over IREF moves by {-0.04 * excess:+.3f} to {-0.07 * excess:+.3f} % "
+              f"({excess:+.3f} mV more drop than the master)")
+    if against_master > 3e-3 or within > 3e-3:
+        sys.exit("the drain paths exceed their 3 mV budget")
 
     column_x = [plan.array_x + SOURCE_SD / 2 + j * SOURCE_PITCH for j in range(COLUMNS + 3)]
-    drops, sweeps = mesh_drops(groups, straps, entry, column_x, plan.top - plan.row_y[-1] - 8.0)
-    current = (MAIN_UNITS + TRIM_UNITS[3]) * UNIT_CURRENT
+    mesh, sweeps = mesh_drops(groups, straps, entry, column_x, plan.top - plan.row_y[-1] - 8.0)
     print(f"  VDDA mesh, entry to the centroid at pixel code 8 ({sweeps} sweeps):")
     for group, title in (("main0", "channel 0"), ("main1", "channel 1"), ("master", "master")):
-        print(f"    {title:10s} {drops[group] * 1e3:.3f} mV, {drops[group] / current * 1e3:.1f} mohm at {current * 1e3:.1f} mA")
+        print(f"    {title:10s} {mesh[group] * 1e3:.3f} mV, {mesh[group] / current * 1e3:.1f} mohm at {current * 1e3:.1f} mA")
+    probes = [("met1", plan.array_x + 2.0, plan.pmos_track_y["VDDA"]), ("met1", 4.8, plan.well_y + 10.0),
+              ("met1", plan.ring_right + 0.3, plan.well_y + 10.0), ("met4", plan.centre_x, plan.top - 0.5),
+              ("met3", plan.centre_x, plan.row_y[ROWS // 2] + 7.5)]
+    joined = metal_net_count(canvas, probes) == 1
+    print(f"  VDDA on metal alone: mirror band, both sides of the n-well ring and the entry "
+          f"{'form one net' if joined else 'are apart'}")
+    if not joined:
+        sys.exit("VDDA does not reach the mirror band and the n-well ring on metal")
+    print(f"  mirror band: VDDA lifted to met3 at both ends ({' and '.join(map(str, plan.band_stacks))} cuts), {plan.band_room:.1f} um spare "
+          f"with every adjustable bias device at {ADJUSTABLE_LIMIT[0]:.0f} x {ADJUSTABLE_LIMIT[1]:.0f} um")
 
 
 def main():
@@ -711,7 +1055,8 @@ def main():
     nmos = [device for device in devices if device[1] == "n"]
     plan = floorplan(groups, pmos, nmos)
     placed = []  # (group, box) of every unit, for the picture
-    tracks = []  # (net, y, x1, x2, width) of every met1 track; x1 is None where it starts at its spine
+    tracks = []  # (net, y, x1, x2, width) of every met1 track; x1 is None where it starts at its spine, x2 where it
+                 # runs on to the right spine
 
     print(f"cleandot_core: source array of {ROWS} x {COLUMNS} units and a ring of dummies")
     counts = draw_sources(canvas, plan, groups, tracks, placed)
@@ -720,7 +1065,7 @@ def main():
     print(f"  mirror devices and trim switches: {len(pmos)} PMOS over {len(plan.pmos_track_y)} tracks, "
           f"{len(nmos)} NMOS over {len(plan.nmos_track_y)} tracks")
     band_right = draw_bands(canvas, plan, pmos, nmos, tracks)
-    plan.right_edge = max(plan.array_right, cascode_right, band_right) + 6.6
+    plan.right_edge = max(plan.array_right, plan.right_spines["X1"][2], cascode_right, band_right) + 6.6
     plan.ring_right = plan.right_edge - 5.1
     draw_tracks(canvas, plan, tracks)
     print("  capacitors, VDDA mesh, rings and ports")
@@ -731,7 +1076,7 @@ def main():
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     canvas.layout.write(OUTPUT)
-    report(groups, counts, devices, plan, straps, entry)
+    report(canvas, groups, counts, devices, plan, straps, entry)
     print(f"  wrote {OUTPUT}, {plan.right_edge:.1f} x {plan.top:.1f} um")
     if len(sys.argv) > 2 and sys.argv[1] == "--picture":
         picture(canvas, placed, sys.argv[2])
