@@ -53,9 +53,13 @@ rtl: venv
 flow: venv
 	PYTHONPATH=. $(PYTHON) benches/flow.py
 
-# Drawn core and its sign-off on Magic's extraction
+# Drawn core, its LEF abstract, and its sign-off on Magic's extraction
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
 layout: venv
 	$(PYTHON) scripts/layout_core.py
+	$(MAGIC) scripts/core_lef.tcl > build/layout/core_lef.log 2>&1 || (cat build/layout/core_lef.log; exit 1)
+	@grep "^core_lef:" build/layout/core_lef.log
 
 # Current rows on the extracted core: untrimmed, trim, span and LED regulation
 CORE_BENCHES := untrimmed trim pixel led
