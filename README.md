@@ -124,16 +124,31 @@ The design review and its covering runs are in doc/design_review.rst, and the fa
 
 ## Drawn core
 
-The core (the mirror with its four master units and channels 0 and 1 with their pixel DACs) is drawn by `make layout`, which runs scripts/layout_core.py and writes build/layout/cleandot_core.gds. The script draws one source unit and one cascode unit from the kit's layers and places them in arrays:
+The core (the mirror with its four master units and channels 0 and 1 with their pixel DACs) is drawn by `make layout`, which runs scripts/layout_core.py and writes build/layout/cleandot_core.gds. It then has Magic write the core's LEF abstract (scripts/core_lef.tcl) to build/layout/cleandot_core.lef, with the ports as pins on their metal and every other shape as an obstruction. The script draws one source unit and one cascode unit from the kit's layers and places them in arrays:
 
-- The source array holds the 4 master units at its centre, two above and two below its axis, and the 2 x 139 channel units interleaved ABBA along rows and mirrored between row pairs. Every trim bit and the master has its centroid on the array's centre, and each main source lies within 0.16 um of it.
-- A ring of dummy units (gate, drain and source at VDDA) surrounds the source array, and the cascode rows (2 x 125 units and the master's four) have dummy fingers at both ends.
-- VDDA enters at one point at the top and spreads by a met3 sheet and nine met4 columns, symmetric about the array's centre. `make layout` prints an estimated 0.162 mV of drop from the entry to each channel's centroid at 2.5 mA, and 0.163 mV to the master.
-- The VGP and VCP MIM capacitors lie over the cascode rows, and the mirror's NMOS and the trim switches sit in two rows below.
+- The source array holds the 4 master units at its centre, two above and two below its axis, and the 2 x 139 channel units interleaved ABBA along rows and mirrored between row pairs. Channel 0 takes its units in quads that are symmetric about both axes of the array, and channel 1 takes the mirror image of channel 0 about the vertical axis, group by group, so equal groups of the two channels have the same second moment.
+- A ring of dummy units (gate, drain and source at VDDA) surrounds the source array, and the cascode rows (2 x 125 units and the master's four, all 1 um long) have dummy fingers at both ends.
+- Each source row has its own drain tracks. Those of X0 and X1 (1.8 um of met1) run the array's full width between 6 um drain spines of met2 and met3, mirrored on both sides of the array. The spines come down to a met2 plate over each channel's cascode row, which sits centred under the array and is fed from both ends. The master's drains reach its cascodes by 1 um tracks and a 2 um spine on the left.
+- VDDA enters at one point at the top and spreads by a met3 sheet and met4 straps, one on every source strip. The straps are 5.8 um wide and leave their gaps over the drain strips, so every source gate lies wholly under met4. The mirror's band reaches the met3 sheet through via stacks at both ends of its VDDA track, and the n-well ring joins the top row's source strips on met1.
+- The VGP and VCP MIM capacitors lie over the cascode rows, and the mirror's NMOS and the trim switches sit in two rows below. The band leaves 33.6 um of room for the bias devices whose sizes may still change (XBIASP, XBIASN, XBIASM, XVCPA1 to XVCPA3), each up to 30 um wide and 20 um long.
 
 ![Drawn core](doc/cleandot_core.png)
 
-The core measures 337 x 440 um (`make layout`) and extracts to 1,076 MOS (202 of them dummies), 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
+`make layout` prints the placement, the wiring estimates and its checks. It estimates each group's drain path at pixel code 8 as a resistor network of the drawn tracks, spines, plates and vias, with the kit's nominal sheet and via resistances. The drop is taken from each unit's drain to the current-weighted mean of its cascode source strips, and the resistance is that drop over the current of the channel (2.5 mA) or of the master (80 uA).
+
+| Group | Centroid x, y (um) | Second moment x, y (um2) | Drain-path drop | Drain-path resistance |
+|---|---|---|---|---|
+| master | 0, 0 | 11, 225 | 2.290 mV | 28.6 ohm |
+| channel 0 main | +0.091, -0.138 | 5,328, 4,552 | 2.070 mV | 0.828 ohm |
+| channel 1 main | -0.091, -0.138 | 5,328, 4,552 | 2.604 mV | 1.042 ohm |
+| channel 0 bits 0 to 3 | bit 0 at -3.3, 0, the rest at 0, 0 | equal to channel 1 bit by bit | 1.803 to 2.144 mV | 0.721 to 0.857 ohm |
+| channel 1 bits 0 to 3 | bit 0 at +3.3, 0, the rest at 0, 0 | equal to channel 0 bit by bit | 2.353 to 2.680 mV | 0.941 to 1.072 ohm |
+
+Bit 0 has two units, the pair left over beside the master, so its centroid lies half a unit pitch off the centre. Every group differs from the master's drop by at most 0.487 mV, and one channel's groups from each other by at most 0.340 mV, against 3 mV allowed, and the script stops with an error beyond that. At 0.04 to 0.07 % of current for each mV of Vds (slow corner), it puts the drain paths' effect on channel current over IREF at +0.008 to +0.015 % for channel 0 and -0.013 to -0.023 % for channel 1. The same run prints a VDDA drop of 0.162 mV from the entry to each channel's centroid at 2.5 mA and 0.163 mV to the master, 100.0 % of met4 over the gates of every matched group, and that the mirror band, both sides of the n-well ring and the VDDA entry form one net on metal and vias alone.
+
+The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). An extraction with wire resistance was tried once outside CI (runs/rc.md), and Magic's resistance extraction stopped with a segmentation fault, so the drain-path figures above rest on the script's estimate alone.
+
+Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
 ## Model
 
