@@ -110,17 +110,17 @@ mc: venv seq layout
 		&& exit $$status
 
 # Whole sign-off run, recorded in runs/signoff.md and runs/signoff/ even when a row misses
-SIGNOFF_RECORD = $(RECORD) --title "CleanDot sign-off" --folder build/signoff/cleandot --out runs/signoff.md \
-	--command "signoff run $(CONFIG)" \
-	--note "Every row of signoff/cleandot.toml is judged at its corners, with the core on its extraction. Sign-off labels a run schematic while any block in it is one."
+SIGNOFF_NOTE := Every row of signoff/cleandot.toml is judged at its corners, with the core on its extraction. Sign-off labels a run schematic while any block in it is one.
 
 signoff: venv seq layout
 	$(SIGNOFF_PATH) $(SIGNOFF) run $(CONFIG); status=$$?; \
-	$(SIGNOFF_RECORD) && exit $$status
+	$(RECORD) --title "CleanDot sign-off" --folder build/signoff/cleandot --out runs/signoff.md \
+		--command "signoff run $(CONFIG)" --note "$(SIGNOFF_NOTE)" && exit $$status
 
-# Record the last sign-off run again without running it
+# Records of the last .ci/run in this clone: every configuration's verdict, checks and faults, and CI's time and memory
 record: venv
-	$(SIGNOFF_RECORD)
+	$(RECORD) --ci build/ci --config $(CONFIG) --title "CleanDot sign-off" --out runs/signoff.md \
+		--note "The run is the one that .ci/run made, with the other configurations of signoff/ beside it. $(SIGNOFF_NOTE)"
 
 # Datasheet and its plots from the run records
 # Give DATASHEET_FLAGS="--without pixel" while runs/model/pixel.csv does not exist.
