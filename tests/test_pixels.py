@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from cleandot.model import pixel_law
 from cleandot.trim import TrimError, nonuniformity_pct, pixel_codes, read_outputs
 
 CASES = Path(__file__).parent / "cases" / "pixels"
@@ -23,8 +24,9 @@ def test_nonuniformity_in_both_orders():
     assert nonuniformity_pct([0.95, 1.02, 1.07]) == nonuniformity_pct([1.07, 1.02, 0.95])
 
 
-def test_known_answer():
-    result = pixel_codes(read_outputs(CASES / "known.csv"), LAW)
+@pytest.mark.parametrize("name", ["known.csv", "known_reversed.csv"])
+def test_known_answer(name):
+    result = pixel_codes(read_outputs(CASES / name), LAW)
     assert result.codes == {0: 8, 1: 0, 2: 15}
     assert result.after_pct == pytest.approx(0.0, abs=1e-3)
     assert result.before_pct == pytest.approx(nonuniformity_pct([1.0, 125 / 109, 125 / 139]), abs=1e-3)
@@ -76,15 +78,17 @@ def test_command_prints_codes_in_channel_order():
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split()[0] for line in lines[:8]] == [str(n) for n in range(8)]
-    assert all(0 <= int(line.split()[1]) <= 15 for line in lines[:8])
+    expected = pixel_codes(read_outputs(CASES / "eight.csv"), pixel_law()).codes
+    assert [int(line.split()[1]) for line in lines[:8]] == [expected[n] for n in range(8)]
     assert lines[8].startswith("nonuniformity_before_pct = ")
     assert lines[9].startswith("nonuniformity_after_pct = ")
     assert float(lines[8].split("=")[1]) == pytest.approx(nonuniformity_pct([0.93, 1.07]), abs=1e-3)
     assert len(lines) == 10
 
 
-def test_command_known_answer():
-    result = run("pixels", str(CASES / "known.csv"))
+@pytest.mark.parametrize("name", ["known.csv", "known_reversed.csv"])
+def test_command_known_answer(name):
+    result = run("pixels", str(CASES / name))
     assert result.returncode == 0, result.stderr
     assert result.stdout.splitlines()[:3] == ["0 8", "1 0", "2 15"]
 

@@ -32,7 +32,9 @@ def test_rows_read_numbers_and_fail_when_missing():
 
 
 def test_chip_code_comes_from_the_trim_module():
-    assert 0 <= chip_code(2.5e-3, "high") <= 15
+    # Code n gives the measured current times (28 + n)/36, so 2.31 mA needs 36 x 2.5/2.31 - 28 = 10.96, code 11
+    assert chip_code(2.31e-3, "high") == 11
+    assert chip_code(2.5e-3, "high") == 8
     with pytest.raises(SimulationError):
         chip_code(float("nan"), "high")
 
