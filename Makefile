@@ -9,7 +9,7 @@ SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
 
-.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model crossings crossings-line corners mc clean
+.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model chain crossings crossings-line corners mc clean
 
 all: netlists seq layout
 
@@ -72,6 +72,13 @@ model: venv layout
 	$(PYTHON) scripts/model_parameters.py $(MODEL_OUT)/spec/model/tt && exit $$status
 
 # Runs outside CI, each recorded under runs/ even when a row misses
+chain: venv
+	$(SIM) chain --corner tt --samples 100 -j $(JOBS) --out build/signoff/chain; status=$$?; \
+	$(RECORD) --title "CleanDot reference chain under mismatch" --folder build/signoff/chain --out runs/chain.md \
+		--command "signoff sim $(CONFIG) chain --corner tt --samples 100 -j $(JOBS)" \
+		--note "The reference chain, master and one channel run from their schematics with 100 samples of the kit's mismatch at tt in both ranges. This is the run that the model's unit sigmas come from." \
+		&& exit $$status
+
 CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high
 CROSSING_BENCHES := untrimmed trim led loop startup pulse
 RECORD := $(PYTHON) benches/record.py

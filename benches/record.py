@@ -223,11 +223,15 @@ def cell(text):
 
 
 def check_lines(report):
-    lines = ["| Check | Status | Items passed | Seconds | Notes |", "|---|---|---|---|---|"]
+    lines = ["| Check | Status | Items passed | Seconds | Items | Notes |", "|---|---|---|---|---|---|"]
     for name, check in report["checks"].items():
         passed = sum(1 for item in check["items"] if item.get("status") == "pass")
         notes = "; ".join(check.get("notes", []))
-        lines.append(f"| {name} | {check['status']} | {passed} of {len(check['items'])} | {check.get('seconds', '')} | {cell(notes)} |")
+
+        # Rows and faults have tables of their own
+        items = "" if name in ("spec", "faults") else "; ".join(f"{item.get('name')}: {item.get('text', '')}" for item in check["items"])
+        lines.append(f"| {name} | {check['status']} | {passed} of {len(check['items'])} | {check.get('seconds', '')} "
+                     f"| {cell(items)} | {cell(notes)} |")
     return lines
 
 

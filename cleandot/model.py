@@ -103,8 +103,8 @@ def code_bits(code):
 
 def nominal_parameters():
     """Design values of the ratios and currents, with shape and mismatch terms typical of tt."""
-    # Shape terms are rounded from the model bench at tt, and the sigmas come from 100 mismatch samples
-    # of the chain bench at tt (signoff sim signoff/cleandot.toml chain --corner tt --samples 100).
+    # Shape terms are rounded from the model bench at tt. The sigmas come from 100 mismatch samples of the
+    # chain bench at tt, recorded by make chain in the run record "CleanDot reference chain under mismatch".
     return Parameters(
         corner="nominal",
         vdda_v=3.3,

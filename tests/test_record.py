@@ -142,7 +142,7 @@ def test_ci_record_known_answer(repository):
     assert "| Command | `signoff run -j 6 signoff/cleandot.toml` |" in text
     assert f"| Recorded at commit | {head} |" in text
     assert "| Verdict | SIGNOFF PASS cleandot: 2 passed |" in text
-    assert "| spec | pass | 3 of 3 | 1595.0 | mismatch \\| samples |" in text
+    assert "| spec | pass | 3 of 3 | 1595.0 |  | mismatch \\| samples |" in text
     assert "| signoff/cleandot.toml | ct_bus_reversed | yes | caught by spec:untrimmed_mid |" in text
     assert "| signoff/cleandot.toml | on_clear_late | no | not caught: logic_bench held |" in text
     assert "| signoff/core.toml | `signoff run -j 1 signoff/core.toml` | SIGNOFF PASS core: 3 passed | runs/core.md |" in text
@@ -157,8 +157,8 @@ def test_ci_record_known_answer(repository):
     assert core.startswith("# Case: signoff/core.toml\n")
     assert "| Command | `signoff run -j 1 signoff/core.toml` |" in core
     assert "| Verdict | SIGNOFF PASS core: 3 passed |" in core
-    assert "| lvs | pass | 1 of 1 | 23.2 |  |" in core
-    assert "| drc | pass | 1 of 1 | 52.6 | antenna rules are not run |" in core
+    assert "| lvs | pass | 1 of 1 | 23.2 | cleandot_core: 87 devices and 15 ports match |  |" in core
+    assert "| drc | pass | 1 of 1 | 52.6 | cleandot_core: no violation | antenna rules are not run |" in core
     assert "| signoff/core.toml | bit3_drain_on_x0 | yes | caught by lvs:cleandot_core |" in core
     assert (repository / "runs" / "core" / "values.csv").is_file()
     assert not (repository / "runs" / "core" / "memory.csv").exists()
