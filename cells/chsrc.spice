@@ -2,7 +2,7 @@
 .subckt chsrc VDDA VSS VGP VCP PT0 PT1 PT2 PT3 ID
 
 * Main source, 109 units of W=30 L=2.5 (20 uA each), each drawn as two 15 um fingers
-* The unit holds the master's sigma to about 1 % and Vdsat to 0.25 to 0.29 V for headroom.
+* A unit's sigma is about 0.9 % (1.3 % in the low range), so the four-unit master's is about 0.5 %, and Vdsat is 0.25 to 0.29 V for headroom.
 * The group is split in four because the model bins end at W=1010 um. The four draws add up to the mismatch of one 109-unit device.
 XMAIN0 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=840 l=2.5 nf=56 ad=336 as=336 pd=884.8 ps=884.8
 XMAIN1 X VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=810 l=2.5 nf=54 ad=324 as=324 pd=853.2 ps=853.2
