@@ -75,9 +75,9 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
      - Headroom is taken at 2.875 mA, with OUT at 2.275 V.
      - ``spec:led_regulation`` (3.0 V, 0 and 85 C, every corner)
    * - R13
-     - Trim quantization is a 2.5 % step of a code-8 current that is 14 % high at the fast corner.
+     - Trim quantization is half a chip DAC step of a code-8 current that is 14 % high at the fast corner, not half a step of the nominal current.
      - Degrades margin
-     - The trimmed budget uses 1.44 % quantization.
+     - The trimmed budget takes the step at the fast corner's current. The chip DAC steps by 1/36 of the code-8 current (2.78 %) since T1, which at 14 % high gives 1.58 % of nominal quantization.
      - ``spec:trimmed`` at every corner
    * - S1
      - Mismatch of the one-unit master moves all channels together and can push a slow chip past the trim range.
@@ -169,3 +169,63 @@ The first whole circuit was read cell by cell and bench by bench, run whole on a
      - Degrades margin
      - A weak bleed from OUT to VSS, gated by the switch's own gate, sinks the charge that the VDDA ramp couples into OUT.
      - ``spec:sequencing_charge``, now at most 0.5 %
+
+Review of the drawn core
+------------------------
+
+The drawn core and the whole specification were reviewed once more after the core landed. That review ran CI on a clean clone, ran the pixel-trim cases, read every cell, bench and record, rebuilt the core's connectivity from its GDS, estimated the drain wiring's resistance and simulated the core with it as lumped resistors, and ran the untrimmed bench at further crossings of the specification's ranges. Its findings V1 to V9 are below. Figures marked as hand estimates were not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - On the extracted core, untrimmed reads +15.03 % in the low range at ss with low resistors, VDDA 3.6 V, VDDL 1.62 V and 0 C, and channels 2 to 7 read -14.98 % at ff with high resistors, 3.0 V and 85 C. The two ends lie 30.01 % apart, so moving the centre cannot bring both inside. The channel current moves 0.377 % over 3.0 to 3.6 V at slow, while ``refchain`` judged IREF alone (0.089 %).
+     - Blocks untrimmed at a crossing
+     - The supply budget is split into 0.05 % for IREF and 0.10 % for channel over master, the channel cascode is at most 1 um long, the PTAT resistor is one of smaller sheet spread, and every crossing must stay within ±14.7 %.
+     - Project rows ``refchain_iref_span`` (at most 0.05 %) and ``refchain_channel_span`` (at most 0.10 %). ``untrimmed`` at seven crossings, both ranges, recorded in runs/crossings.md.
+   * - V2
+     - Each channel's drains reach its cascodes through 0.6 um row tracks, a 2 um spine fed from one side and a 1 um met1 track, which drop 46 and 54 mV against 5 mV for the master (hand estimate). With those drops as lumped resistors, channel over IREF moves by -1.3 and -1.6 % at slow, and each channel sees a 20 mV gradient. The capacitance-only extraction cannot show it (``core_ratio`` at 0.17 %).
+     - Blocks core_ratio in silicon
+     - The drain paths are sized and fed symmetrically to 3 mV, and the layout script prints each group's drain-path resistance and drop.
+     - The printout of ``make layout``. ``core_ratio`` on an extraction with resistance, run once outside CI and recorded in runs/rc.md.
+   * - V3
+     - The mirror's bias devices and the n-well ring reach VDDA only through 0.5 um of li at the top row's tap, and LVS matched only because of that link.
+     - Degrades margin
+     - VDDA reaches the bias band and the ring on metal with vias.
+     - ``lvs`` of signoff/core.toml, and the printout of ``make layout``
+   * - V4
+     - The metal-4 straps (24 um at a 27.5 um pitch) leave 3.5 um gaps over some gates. The master is 100 % covered, channel 0's main source 88.7 %, channel 0's bit 2 74 % and channel 1's bit 2 100 %.
+     - Degrades matching
+     - The straps follow the unit grid (26.4 um pitch, each centred on a source strip), so every matched gate lies under the same metal.
+     - The metal cover of each group, printed by ``make layout``
+   * - V5
+     - Equal trim bits of the two channels sit in different places (channel 0's bit 0 at the edges, channel 1's at the centre columns), so a curved gradient weights them differently, about 0.02 % for a 1 % bowl.
+     - Cosmetic
+     - Equal bits of the two channels take mirrored places.
+     - The centroid and second-moment printout of ``make layout``
+   * - V6
+     - ``chain_sigma``, ``chain_offset`` and ``chain_turnaround`` were judged at tt only, with the reason that ``trimmed_mismatch`` covers the slow corner, although it measures none of them. ``chain_sigma`` was 0.710 % against 0.75 % at 30 samples, and 0.741 % at 100.
+     - Degrades margin
+     - The three rows are judged at tt, slow and fast, 30 samples at each in both ranges.
+     - ``spec:chain_sigma``, ``spec:chain_offset`` and ``spec:chain_turnaround``. The 100-sample run at tt is recorded in runs/chain.md by ``make chain``.
+   * - V7
+     - The README's verdict, fault catches and drawn-core figures had no committed record, its CI times differed from the record, and the record said it was made with uncommitted changes while the README called it a clean clone.
+     - Degrades trust in every figure
+     - ``.ci/run`` keeps every configuration's output and measures its own wall time, CPU sum and peak memory in build/ci/. ``make record`` refuses a tree with changes, and records every configuration's verdict line, checks and faults, the core's run and CI's resources. Every figure in the README and the datasheet names its record.
+     - runs/signoff.md and runs/core.md, made by ``make record`` after a CI run. tests/test_record.py (a known answer, and missing or garbled inputs that must fail).
+   * - V8
+     - The known pixel-trim answer was tested in one order only (the reversed case was committed but never read), the chip trim test accepted any code from 0 to 15, and the uniformity test accepted a halved result.
+     - Degrades the tests
+     - The reversed case is read, the chip code for 2.31 mA is asserted as 11, and the uniformity record is held to its value from both sides.
+     - tests/test_pixels.py, tests/test_spice.py and tests/test_model.py
+   * - V9
+     - The logic-acting line bench runs with the LED source at 1.45 V only. At ff, 3.0 V and 85 C with high resistors, in the low range with the LED source at 1.7 V, the bench-driven pulse gives -4.63 %, 0.37 % from the 5 % row.
+     - Degrades margin
+     - That case is kept in the crossing record.
+     - ``pulse`` at the crossing ff, 3.0 V, 85 C with high resistors, recorded in runs/crossings.md
