@@ -366,10 +366,13 @@ def record_ci(args):
         is_main = entry in main
         title = args.title if is_main else f"{args.title}: {entry['config']}"
         note = (args.note if is_main else f"The run of {entry['config']} that CI made beside {args.config}, recorded with it.")
+        figures = entry["report"].get("figures", {})
         extra = [
             [f"| Verdict | {cell(entry['verdict'])} |"],
             ["## Checks", "", *check_lines(entry["report"]), ""],
             ["## Faults", "", *fault_lines([entry]), ""],
+            ["## Figures of the report", "", "| Figure | Value |", "|---|---|",
+             *(f"| {cell(name)} | {cell(value)} |" for name, value in figures.items()), ""] if figures else [],
         ]
         if is_main:
             extra += [

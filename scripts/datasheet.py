@@ -189,8 +189,9 @@ def missing_table(values, rows):
     measured = {value["row"] for value in values}
     missing = [spec for name, spec in rows.items() if name not in measured]
     if not missing:
-        return "Every row of the configuration has a value in this run."
-    lines = ["| Row | Parameter | Limit |", "|---|---|---|"]
+        return "Every row of the sign-off configuration has a value in the recorded run."
+    lines = ["The rows below are part of the sign-off configuration but have no value in the recorded run.", "",
+             "| Row | Parameter | Limit |", "|---|---|---|"]
     lines += [f"| {cell(spec['name'])} | {cell(spec.get('about', spec['name']))} | {cell(limit_text(spec, spec.get('unit', '')))} |"
               for spec in missing]
     return "\n".join(lines)
@@ -463,7 +464,7 @@ def main(argv=None):
 
         # Fill the tables
         fields = {
-            "run": f"{made_by}, finished {run['finished']}",
+            "run": f"{made_by}, finished {run['finished']} and recorded in {shown(args.runs / args.record)}.md",
             "electrical": electrical_table(values, rows),
             "not_measured": missing_table(values, rows),
         }

@@ -160,6 +160,8 @@ def test_ci_record_known_answer(repository):
     assert "| lvs | pass | 1 of 1 | 23.2 | cleandot_core: 87 devices and 15 ports match |  |" in core
     assert "| drc | pass | 1 of 1 | 52.6 | cleandot_core: no violation | antenna rules are not run |" in core
     assert "| signoff/core.toml | bit3_drain_on_x0 | yes | caught by lvs:cleandot_core |" in core
+    assert "| cleandot_core.area_um2 | 147984.83 |" in core
+    assert "## Figures of the report" not in text
     assert (repository / "runs" / "core" / "values.csv").is_file()
     assert not (repository / "runs" / "core" / "memory.csv").exists()
 

@@ -89,7 +89,8 @@ Both steps use the `cleandot.trim` module of this project.
 3. Run `python -m cleandot.trim chip --measured A --range high` (or `--range low`). It prints the chip code, and on a second line the expected residual from nominal in %. A current that no code brings within half a step is refused with an error, so a current in mA typed as A cannot pass.
 4. Set CT to that code.
 
-Each chip code moves the current by 1/36 of the code-8 current (2.78 %), from -22.2 % at code 0 to +19.4 % at code 15.
+By unit count, each chip code moves the current by 1/36 of the code-8 current (2.78 %), from 28/36 of it (-22.2 %) at code 0 to 43/36 (+19.4 %) at code 15.
+The chip DAC rows of the electrical characteristics give the simulated span and steps.
 The code found at 27 C and 3.3 V holds over the whole supply and temperature range, as the trim plot above shows.
 
 ### Pixel trim
@@ -101,7 +102,8 @@ The code found at 27 C and 3.3 V holds over the whole supply and temperature ran
 
 The codes bring every output as close to one common level as the pixel law allows, and that level is searched for, not fixed at nominal. A channel that no code brings within half a step of the common level keeps its best code and is named in a warning. A file with a missing header or column, a value that is not a positive number, or a channel that is missing or repeated is refused, and no codes are printed.
 
-Each pixel code moves its channel by 1.6 % of the code-8 current, from -12.8 % at code 0 to +11.2 % at code 15.
+By unit count, each pixel code moves its channel by 2 of the 125 units at code 8 (1.6 %), from 109/125 of the code-8 current (-12.8 %) at code 0 to 139/125 (+11.2 %) at code 15.
+The pixel DAC rows of the electrical characteristics give the simulated span, and the plot below the model's law against the transistors.
 
 {{plot:pixel}}
 
@@ -135,7 +137,7 @@ While VDDL is absent, every channel is also held on the dump.
 ## Layout of the core
 
 The drawn core holds the mirror master with its four 20 uA units and channels 0 and 1 with their pixel DACs.
-It measures 337 x 440 um, as printed by `make layout` (scripts/layout_core.py).
+Its size is given in the record of the drawn core's sign-off run (runs/core.md), which is not yet made from a clean CI run.
 All source units sit in one array with a ring of dummy units.
 The four master units are placed at the centre of the array, and the units of channels 0 and 1 are interleaved so that each main source and each trim bit has its centroid at the centre.
 VDDA enters at one point and spreads through a mesh that is symmetric about the centre of the array.
@@ -152,7 +154,5 @@ The electrical characteristics cover the three sign-off corners and the mismatch
 Crossed conditions (for example ss at 85 C, or ss with low resistors) were run outside sign-off, and their results are kept in runs/crossings.md, not in this datasheet.
 No noise analysis was run.
 The sequencer's input setup and hold times are not characterised.
-
-The rows below are part of the sign-off configuration but have no value in the recorded run.
 
 {{not_measured}}
