@@ -135,9 +135,11 @@ source and the four trim bits. Every channel of a chip shares the first three.
 
 ## Model against transistors
 
-The transistor currents come from a separate DC sweep of cleandot_analog over pixel codes 0 to 15 in the high range,
+The transistor currents come from a DC sweep of cleandot_analog over pixel codes 0 to 15 in the high range,
 with every channel at the same code, chip code 8, the LED source at 1.45 V and VDDA at {params.vdda_v:g} V. Channels 0
-and 1 are the extracted core and channels 2 to 7 the chsrc schematic. The fit never sees this sweep.
+and 1 are the extracted core and channels 2 to 7 the chsrc schematic. The sweep is a deck of its own, but the
+fit reads the same extracted core at pixel code 0 (channel 0) and code 8 (channel 1), so at those two codes the
+comparison is not independent of the fit. The other fourteen codes are not used by the fit.
 
 | Pixel code | Least transistor current (mA) | Greatest transistor current (mA) | Model (mA) | Worst error (%) |
 |---|---|---|---|---|

@@ -16,7 +16,9 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (commit c8a2363), which ran `signoff run` whole on signoff/cleandot.toml and signoff/core.toml. Each is copied from their build/signoff/NAME/spec/table.md, and the run of signoff/cleandot.toml is recorded in runs/signoff.md with every value and printed figure in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same run.
+Every figure below is copied from the table of the sign-off record in runs/signoff.md, which keeps every value and printed figure of the run in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same record.
+
+Placeholder: runs/signoff.md holds the run at commit c8a2363, which was recorded with uncommitted changes in the tree, so these figures are to be copied again from the record that `make record` writes after a clean CI run (see Continuous integration). The chain rows will then also hold their slow and fast values.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -60,13 +62,9 @@ Every figure below comes from one `.ci/run` on a clean clone on 2026-12-24 (comm
 | Worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 9.3797 ns | fast Liberty | flow layout, extracted RC | met |
 | Worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.2683 ns | fast Liberty | flow layout, extracted RC | met |
 | Derate that the flow's timing applied, early and late | at least 5 % | 5 % | slow and fast Liberty | flow layout | met |
-| Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.16901 % | fast iref_ua=40 | extracted core alone | met |
+| Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | placeholder, from runs/core.md | | extracted core alone | |
 
-Both configurations ended SIGNOFF PASS. signoff/core.toml passed Magic and KLayout DRC with no error, LVS, its row and its planted fault, and signoff/cleandot.toml passed all 39 rows and caught its four planted faults. signoff/pending is empty.
-
-### Continuous integration
-
-`.ci/run` took 1,507 s on 8 cores in that run, running seven simulations at once. During that run `free -g` read 20 GiB used (about 21.5 GB), over the 20 GB bound for CI, so CI now holds its runs to 20 GB: it runs as many simulations at once as 20 GB (or the free memory, where that is less) holds at 3.15 GB each, after 1.0 GB for the drawn core's configuration, which runs beside the whole driver's one simulation at a time. That is six on this machine. A clean-clone run at commit 486f4ae with this bound gave the same table, SIGNOFF PASS on both configurations, in 1,873 s on 8 cores, just over the 30 minutes that CI aims at. Its processes used 10,028 s of CPU time (167 CPU minutes), so a 2-core machine needs about 85 minutes, and the machine's used memory, sampled every 20 s, peaked at 19.3 GB. The rows of signoff/cleandot.toml took 1,595 s and its faults 232 s. A whole-driver run on the extracted core took 470 to 499 s of ngspice analysis on one core (line, both ranges at every corner) and 585 s (typ), and a short line run at tt peaked at 3,040,024 kB resident (read with /usr/bin/time). The flow bench added 90 to 112 s of wall time and 111 to 140 s of CPU time.
+The verdict line of each configuration, the checks of signoff/core.toml (Magic and KLayout DRC, netgen LVS and core_ratio) and the planted faults that each configuration caught are placeholders here: no committed record holds them yet, and they are to be taken from runs/signoff.md and runs/core.md of a clean CI run. signoff/pending is empty.
 
 ## Getting started
 
@@ -139,14 +137,14 @@ The core measures 337 x 440 um (`make layout`) and extracts to 1,076 MOS (202 of
 
 cleandot/model.py models the channel current as the circuit makes it: the chip DAC's fixed branch and binary bits over its diode, the four-unit master, the pixel DAC's 109 main units and binary trim units, the output conductance and the headroom knee, with the steering switch and the LED load in series. It also gives the LED charge of a pulse, whose two edges add a fixed error, and mismatch draws in which each source group's random error is the unit sigma over the square root of its unit count. You can load the fitted parameters with `load_parameters("runs/model/parameters.json")` and call `channel_current(params, chip_code, pixel_code, range_hi, vdda, vled)` or `pulse_charge(params, level, current)`. `pixel_law()` gives the relative current at pixel codes 0 to 15, which `python -m cleandot.trim pixels` uses.
 
-`make model` runs the model bench at tt. It fits the parameters from runs of the reference chain into the extracted core and of a schematic master, channel and steering switch, then compares the model with a separate DC sweep of cleandot_analog over pixel codes 0 to 15 on every channel, and writes doc/model_parameters.md, runs/model/parameters.json and runs/model/pixel.csv. The uniformity record draws 192 LEDs whose output spreads uniformly within 8 %, on 24 chips with the model's mismatch draws, trims each chip and then each pixel with cleandot.trim, and gives the nonuniformity before and after.
+`make model` runs the model bench at tt. It fits the parameters from runs of the reference chain into the extracted core and of a schematic master, channel and steering switch, then compares the model with a DC sweep of cleandot_analog over pixel codes 0 to 15 on every channel, and writes doc/model_parameters.md, runs/model/parameters.json and runs/model/pixel.csv. The uniformity record draws 192 LEDs whose output spreads uniformly within 8 %, on 24 chips with the model's mismatch draws, trims each chip and then each pixel with cleandot.trim, and gives the nonuniformity before and after.
 
-| Row | Limit | Figure | Command |
+| Row | Limit | Figure | Record |
 |---|---|---|---|
-| model_pixel, model against transistors over pixel codes 0 to 15 | at most 1 % | 0.160 % | `signoff sim signoff/cleandot.toml model --corner tt` |
-| uniformity_192 (stretch), 192 modelled LEDs after pixel trim | at most 3 % | 1.62 % (16.90 % before trim) | `signoff sim signoff/cleandot.toml uniformity --corner tt` |
+| model_pixel, model against transistors over pixel codes 0 to 15 | at most 1 % | 0.160 % | doc/model_parameters.md (`make model`), and 0.1597 % in runs/signoff.md |
+| uniformity_192 (stretch), 192 modelled LEDs after pixel trim | at most 3 % | 1.62 % (16.90 % before trim) | runs/signoff.md, and before_pct in runs/signoff/figures.csv |
 
-The model bench takes about 48 s of ngspice time (39 s of it in the 16-point sweep of the analog top level), and the uniformity record about 2 s.
+The fit reads the extracted core at pixel codes 0 and 8, so those two codes of the comparison are not independent of the fit. The run times of the model bench and the uniformity record are placeholders, because no record holds them yet.
 
 ## Trim
 
@@ -166,9 +164,9 @@ It prints `CHANNEL CODE` for every channel in channel order, then `nonuniformity
 
 ## Sequencer logic
 
-tests/rtl/seq_tb.sv runs rtl/seq.sv in Icarus against a cycle model written from the sequencer's description, with random words, shift enables, strobes (also while busy and on the edge that ends an exposure) and asynchronous resets at random times, from a fixed seed. It compares ON, DOUT and BUSY at every clock and every ON pulse by channel, start and length. tests/rtl/seq_reset_tb.sv powers the sequencer up with every register unknown, asserts RST_N, and counts the outputs that stay unknown. `make rtl` runs both through the rtl bench (about 5 s).
+tests/rtl/seq_tb.sv runs rtl/seq.sv in Icarus against a cycle model written from the sequencer's description, with random words, shift enables, strobes (also while busy and on the edge that ends an exposure) and asynchronous resets at random times, from a fixed seed. It compares ON, DOUT and BUSY at every clock and every ON pulse by channel, start and length. tests/rtl/seq_reset_tb.sv powers the sequencer up with every register unknown, asserts RST_N, and counts the outputs that stay unknown. `make rtl` runs both through the rtl bench (its run time is a placeholder, because no record holds it yet).
 
-`make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (flow/config.mk, flow/seq.sdc) to a routed and finished layout, and then times the final layout at the slow and the fast Liberty corner, each in its own OpenROAD process with parasitics extracted, written and read back, and a 5 % derate early and late (flow/corner_timing.tcl). The flow repairs against both corners (CORNERS = slow fast). RST_N is bounded as an asynchronous input, with a 10 ns set_max_delay counted without clock latency and no hold check. The flow took 90 to 112 s of wall time and 111 to 140 s of CPU time on 2 cores in three runs of the flow bench (`signoff sim signoff/cleandot.toml flow`), and timing each corner took under a second. The flow's own `make lvs` is not run, because as installed it stops in KLayout with a pin-count mismatch at the sky130_fd_sc_hd__conb_1 call inside the kit's spare-cell subcircuit in the generated CDL, before any comparison. The sequencer holds no conb_1, and no LVS of the flow's layout was run.
+`make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (flow/config.mk, flow/seq.sdc) to a routed and finished layout, and then times the final layout at the slow and the fast Liberty corner, each in its own OpenROAD process with parasitics extracted, written and read back, and a 5 % derate early and late (flow/corner_timing.tcl). The flow repairs against both corners (CORNERS = slow fast). RST_N is bounded as an asynchronous input, with a 10 ns set_max_delay counted without clock latency and no hold check. The flow's wall and CPU time are placeholders, because no record holds them yet. The flow's own `make lvs` is not run, because as installed it stops in KLayout with a pin-count mismatch at the sky130_fd_sc_hd__conb_1 call inside the kit's spare-cell subcircuit in the generated CDL, before any comparison. The sequencer holds no conb_1, and no LVS of the flow's layout was run.
 
 ## Runs outside CI
 
@@ -182,10 +180,37 @@ These make targets run longer sweeps and write their records under runs/, misses
 | `make crossings-line` | line at ss 85 C and at ss with VDDA 3.6 V and VDDL 1.62 V, both ranges | runs/crossings_line.md | level-1 charge -0.40 %, channel current -14.40 % (ss 85 C) |
 | `make pex` | signoff/core.toml, and the rows that hold the extracted core (untrimmed, trim, pixel, led) | build/signoff/ | |
 | `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
-| `make signoff` | `signoff run signoff/cleandot.toml` whole, then its record (also `make record` on the last run) | runs/signoff.md, runs/signoff/ | |
+| `make chain` | the reference chain, master and one channel at tt, 100 mismatch samples in both ranges | runs/chain.md | chain_sigma 0.741 % (low range) |
+| `make signoff` | `signoff run signoff/cleandot.toml` whole, then its record | runs/signoff.md, runs/signoff/ | |
+| `make record` | no simulation: the records of the last `.ci/run` in this clone | runs/signoff.md, runs/signoff/, runs/core.md, runs/core/ | |
 | `make datasheet` | no simulation: the datasheet's tables and plots from runs/signoff/ and runs/model/ | doc/datasheet.md, doc/datasheet_*.png | |
 
-Every row held at every crossing. The level-1 charge with the LED source at 1.7 V at ff, 3.0 V and 85 C (-4.09 % against the 5 % row) has the least margin. It is the case where all eight channels turn on together with the least headroom, and its waveforms were not analysed further here. In the line runs of CI the level-1 error stays within 0.64 %. The line bench was not run at the other three crossings.
+Every row that these runs judge held at the five crossings of runs/crossings.md and the two of runs/crossings_line.md. Other crossings of the ranges were not run for these records. The level-1 charge with the LED source at 1.7 V at ff, 3.0 V and 85 C (-4.09 % against the 5 % row) has the least margin. It is the case where all eight channels turn on together with the least headroom, and its waveforms were not analysed further here. In the line run of runs/signoff.md the level-1 error stays within 0.64 %. The line bench was not run at the other three crossings.
+
+## Continuous integration
+
+`.ci/run` builds the project, runs `make test`, regenerates the datasheet and compares it with doc/datasheet.md, and then runs `signoff run` whole on each configuration in signoff/. signoff/core.toml runs in the background, one simulation at a time, beside signoff/cleandot.toml. CI holds its runs to 20 GB, or to the free memory where that is less. After 1.0 GB for each other configuration, the whole driver runs as many simulations at once as the rest holds at 3.15 GB each, which is six where 20 GB is free.
+
+CI keeps each configuration's output in build/ci/cleandot.log and build/ci/core.log, samples the machine's memory every 5 s into build/ci/memory.csv, and writes its commit, wall time, CPU sum and job count to build/ci/run.csv. The CPU sum counts user and system time of every process that CI started and waited for. The peak memory is the machine's total less its available memory, so it includes every other process on the machine.
+
+| Quantity | Last clean CI run |
+|---|---|
+| Wall time | placeholder, from runs/signoff.md |
+| CPU sum | placeholder, from runs/signoff.md |
+| Peak memory used on the machine | placeholder, from runs/signoff.md |
+| Simulations at once, whole driver | placeholder, from runs/signoff.md |
+
+The table is filled from the "Continuous integration" table of runs/signoff.md once a clean CI run has been recorded. To record one, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
+
+```
+git clone REPOSITORY cleandot && cd cleandot && git checkout COMMIT
+.ci/run
+make record
+make datasheet
+git add runs doc/datasheet.md && git commit
+```
+
+`make record` refuses, with an error and a non-zero exit, a tree whose tracked files differ from the commit, a CI run of another commit or of a tree with changes, and a configuration whose output does not end in a verdict line of a whole run. It writes runs/signoff.md and runs/signoff/ for signoff/cleandot.toml, with every configuration's verdict line, checks and faults and CI's time and memory, and runs/core.md and runs/core/ for signoff/core.toml beside it.
 
 ## Planted faults
 
