@@ -373,7 +373,7 @@ def plot_charge(figures, parameters, out, source):
         top.plot(levels, [charge * 1e12 for charge in model], "-", color="tab:orange", label="model")
         bottom.plot(levels, [100 * (charge / (level * CLOCK_S * current) - 1) for (level, _, _, current), charge in zip(charges, model)],
                     "-", color="tab:orange")
-        source += f" and {Path(parameters).as_posix()}"
+        source += f" and {shown(parameters)}"
     label_value_and_error(top, bottom, "LED charge (pC)", "gray level", "charge error (%)", 5)
     return save(figure, out, TITLES["charge"], source), model is not None
 

@@ -239,3 +239,15 @@ def test_datasheet_stops_without_the_model_record(runs, tmp_path, capsys):
 
     assert datasheet.main(["--runs", str(runs), "--out", str(out), "--without", "pixel"]) == 0
     assert "generated with `--without pixel`" in (out / "datasheet.md").read_text()
+
+
+def test_plots_name_their_sources_relative_to_the_project(tmp_path):
+    # An absolute path in the metadata would change the plots in every clone
+    out = tmp_path / "doc"
+    out.mkdir()
+    shutil.copy(ROOT / "doc" / "cleandot_core.png", out)
+    assert datasheet.main(["--out", str(out)]) == 0
+    for name in ("pixel", "led", "charge", "trim"):
+        description = png_metadata(out / f"datasheet_{name}.png")["Description"]
+        print(f"datasheet_{name}.png: {description}")
+        assert str(ROOT) not in description and "runs/" in description
