@@ -85,3 +85,6 @@ In ngspice a `let` named after a node (iref0, code) replaces that node's vector,
 
 ## CI ran past 30 minutes on 8 cores
 With the model, logic and flow benches added, a clean-clone CI took 2,171 s. The rows ran six simulations at once and were bound by CPU, the drawn core's configuration ran only after the whole driver's, and the removed-PTAT fault reran its six start-up runs two at a time at 20 ns steps while saving every node. The start-up bench now uses a 50 ns step ceiling and saves only the LED currents, which moved the settle times by at most 0.03 us, and the core's configuration runs beside the whole driver's. Seven simulations at once brought CI to 1,507 s, but `free -g` then read 20 GiB used (about 21.5 GB), over the 20 GB bound for CI, so CI now runs as many as 20 GB holds at 3.15 GB each, six on this machine. That run took 1,873 s, just over the 30-minute aim, with memory at 19.3 GB.
+
+## A clean clone changed the charge plot
+The charge plot's metadata named the model parameters by their absolute path, so `make datasheet` in any other clone rewrote doc/datasheet_charge.png and left the tree with a change. A record made there could not name a clean commit. The plot now names the file relative to the project, and a test checks every plot's metadata for the project's own path.
