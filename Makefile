@@ -9,7 +9,7 @@ SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
 
-.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model crossings crossings-line corners mc clean
+.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model chain crossings crossings-line corners mc clean
 
 all: netlists seq layout
 
@@ -76,6 +76,13 @@ model: venv layout
 	$(PYTHON) scripts/model_parameters.py $(MODEL_OUT)/spec/model/tt && exit $$status
 
 # Runs outside CI, each recorded under runs/ even when a row misses
+chain: venv
+	$(SIM) chain --corner tt --samples 100 -j $(JOBS) --out build/signoff/chain; status=$$?; \
+	$(RECORD) --title "CleanDot reference chain under mismatch" --folder build/signoff/chain --out runs/chain.md \
+		--command "signoff sim $(CONFIG) chain --corner tt --samples 100 -j $(JOBS)" \
+		--note "The reference chain, master and one channel run from their schematics with 100 samples of the kit's mismatch at tt in both ranges. This is the run that the model's unit sigmas come from." \
+		&& exit $$status
+
 CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high
 CROSSING_BENCHES := untrimmed trim led loop startup pulse
 RECORD := $(PYTHON) benches/record.py
@@ -114,17 +121,17 @@ mc: venv seq layout
 		&& exit $$status
 
 # Whole sign-off run, recorded in runs/signoff.md and runs/signoff/ even when a row misses
-SIGNOFF_RECORD = $(RECORD) --title "CleanDot sign-off" --folder build/signoff/cleandot --out runs/signoff.md \
-	--command "signoff run $(CONFIG)" \
-	--note "Every row of signoff/cleandot.toml is judged at its corners, with the core on its extraction. Sign-off labels a run schematic while any block in it is one."
+SIGNOFF_NOTE := Every row of signoff/cleandot.toml is judged at its corners, with the core on its extraction. Sign-off labels a run schematic while any block in it is one.
 
 signoff: venv seq layout
 	$(SIGNOFF_PATH) $(SIGNOFF) run $(CONFIG); status=$$?; \
-	$(SIGNOFF_RECORD) && exit $$status
+	$(RECORD) --title "CleanDot sign-off" --folder build/signoff/cleandot --out runs/signoff.md \
+		--command "signoff run $(CONFIG)" --note "$(SIGNOFF_NOTE)" && exit $$status
 
-# Record the last sign-off run again without running it
+# Records of the last .ci/run in this clone: every configuration's verdict, checks and faults, and CI's time and memory
 record: venv
-	$(SIGNOFF_RECORD)
+	$(RECORD) --ci build/ci --config $(CONFIG) --title "CleanDot sign-off" --out runs/signoff.md \
+		--note "The run is the one that .ci/run made, with the other configurations of signoff/ beside it. $(SIGNOFF_NOTE)"
 
 # Datasheet and its plots from the run records
 # Give DATASHEET_FLAGS="--without pixel" while runs/model/pixel.csv does not exist.

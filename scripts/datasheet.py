@@ -189,8 +189,9 @@ def missing_table(values, rows):
     measured = {value["row"] for value in values}
     missing = [spec for name, spec in rows.items() if name not in measured]
     if not missing:
-        return "Every row of the configuration has a value in this run."
-    lines = ["| Row | Parameter | Limit |", "|---|---|---|"]
+        return "Every row of the sign-off configuration has a value in the recorded run."
+    lines = ["The rows below are part of the sign-off configuration but have no value in the recorded run.", "",
+             "| Row | Parameter | Limit |", "|---|---|---|"]
     lines += [f"| {cell(spec['name'])} | {cell(spec.get('about', spec['name']))} | {cell(limit_text(spec, spec.get('unit', '')))} |"
               for spec in missing]
     return "\n".join(lines)
@@ -372,7 +373,7 @@ def plot_charge(figures, parameters, out, source):
         top.plot(levels, [charge * 1e12 for charge in model], "-", color="tab:orange", label="model")
         bottom.plot(levels, [100 * (charge / (level * CLOCK_S * current) - 1) for (level, _, _, current), charge in zip(charges, model)],
                     "-", color="tab:orange")
-        source += f" and {Path(parameters).as_posix()}"
+        source += f" and {shown(parameters)}"
     label_value_and_error(top, bottom, "LED charge (pC)", "gray level", "charge error (%)", 5)
     return save(figure, out, TITLES["charge"], source), model is not None
 
@@ -463,7 +464,7 @@ def main(argv=None):
 
         # Fill the tables
         fields = {
-            "run": f"{made_by}, finished {run['finished']}",
+            "run": f"{made_by}, finished {run['finished']} and recorded in {shown(args.runs / args.record)}.md",
             "electrical": electrical_table(values, rows),
             "not_measured": missing_table(values, rows),
         }
