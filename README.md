@@ -146,7 +146,7 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 Bit 0 has two units, the pair left over beside the master, so its centroid lies half a unit pitch off the centre. Every group differs from the master's drop by at most 0.487 mV, and one channel's groups from each other by at most 0.340 mV, against 3 mV allowed, and the script stops with an error beyond that. At 0.04 to 0.07 % of current for each mV of Vds (slow corner), it puts the drain paths' effect on channel current over IREF at +0.008 to +0.015 % for channel 0 and -0.013 to -0.023 % for channel 1. The same run prints a VDDA drop of 0.162 mV from the entry to each channel's centroid at 2.5 mA and 0.163 mV to the master, 100.0 % of met4 over the gates of every matched group, and that the mirror band, both sides of the n-well ring and the VDDA entry form one net on metal and vias alone.
 
-The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). An extraction with wire resistance was tried once outside CI (runs/rc.md), and Magic's resistance extraction stopped with a segmentation fault, so the drain-path figures above rest on the script's estimate alone.
+The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
 
 Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
