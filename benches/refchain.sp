@@ -15,6 +15,7 @@ Vid ID 0 2.0
 set num_threads=1
 let worst = 1e3
 let master = vector(3)
+let ratio = vector(3)
 let step = 0
 foreach vdda 3.0 3.6 3.3
   alterparam vdd = $vdda
@@ -24,6 +25,7 @@ foreach vdda 3.0 3.6 3.3
   let const.master[step] = iref
   let iref0 = abs(@m.xvtoi.xmpoc.msky130_fd_pr__pfet_g5v0d10v5[id])
   let channel = i(vid)
+  let const.ratio[step] = channel/iref
   let offset = 1000*(v(xvtoi.sense) - v(vbg))
   echo "VDDA $vdda V: IREF0 $&iref0 A, IREF $&iref A, channel $&channel A, op-amp offset $&offset mV"
 
@@ -49,6 +51,12 @@ setplot const
 * change against 3.3 V
 let change = 100*vecmax(abs(master/master[2] - 1))
 echo "supply_pct = $&change"
+
+* spans over 3.0 to 3.6 V against 3.3 V
+let iref_span = 100*(vecmax(master) - vecmin(master))/master[2]
+let channel_span = 100*(vecmax(ratio) - vecmin(ratio))/ratio[2]
+echo "iref_span_pct = $&iref_span"
+echo "channel_span_pct = $&channel_span"
 echo "vds_margin_mv = $&worst"
 .endc
 .end
