@@ -63,7 +63,10 @@ XMQB2 YB VPP WB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16
 XMQBC VPP VPP YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNAC NA NA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNA XA NA EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMNBC VPP NA XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* The B side's drain follows VDDA through the PMOS diode, and the self-cascode alone let the core move 0.62 %
+* over 3.0 to 3.6 V. XMNBX is a true cascode on a fixed bias, which holds XB within 0.5 mV.
+XMNBX VPP VNCB NBD VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNBC NBD NA XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNB XB NA RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 * 34.9 kohm, same res_high_po as the chain so the PTAT share tracks the sheet
 XRP RB EB VSS sky130_fd_pr__res_high_po_2p85 l=310
@@ -90,18 +93,28 @@ XMSU1 SU VSS SUP VDDA sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 
 XMSU2 SU VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSTART VPP SU NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PTAT copy and sinks on the pass drain
+* PTAT copy and sinks on the pass source
 * One unit always, a second unit in the high range, so the share follows RANGE.
 * NMOS units of 8/20 keep each copy's error near 0.7 %.
+* The sinks draw from TOP, which sits at VBG. On the pass drain they saw the full VDDA step and moved 0.25 %.
 XMQC1 WC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQC2 YC VPP WC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQCC VNP VPP YC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNCC VNP VNP XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC XC VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNS1C D VNP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS1C TOP VNP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNS1 X1 VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNS2C D GS2 X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS2C TOP GS2 X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNS2 X2 GS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode bias for XMNBX
+* A PTAT copy into two NMOS diodes puts VNCB near 2.2 V, which leaves XMNBX in saturation at 3.0 V and NBD
+* 0.28 V above XB. A pull-up from VDDA in place of the copy let VNCB move 100 mV with the supply.
+XMQD1 WD VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQD2 YD VPP WD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQDC VNCB VPP YD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNK1 VNCB VNCB K1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNK2 K1 K1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * high-range unit gate switch
 XMNG VNP RANGE GS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
