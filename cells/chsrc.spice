@@ -15,13 +15,14 @@ XTRIM1 X GATE1 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2.5 nf=8 ad=48 as=
 XTRIM2 X GATE2 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=240 l=2.5 nf=16 ad=96 as=96 pd=252.8 ps=252.8
 XTRIM3 X GATE3 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=480 l=2.5 nf=32 ad=192 as=192 pd=505.6 ps=505.6
 
-* Shared cascode, 125 units of W=20 L=0.5 in five parts, one 20 um finger a unit
-* The master's current density at code 8 and Vdsat near 0.15 V. The short length keeps ID near 2.3 pF.
-XCASC0 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC1 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC2 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC3 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
-XCASC4 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=0.5 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+* Shared cascode, 125 units of W=20 L=1 in five parts, one 20 um finger a unit
+* The master's current density at code 8. L = 1 holds the channel within 0.08 % of the master over 3.0 to 3.6 V,
+* where 0.5 um gave 0.22 %. Longer would no longer fit the headroom at 3.0 V.
+XCASC0 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC1 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC2 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC3 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
+XCASC4 ID VCP X VDDA sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 nf=25 ad=175 as=175 pd=517.5 ps=517.5
 
 * Trim gate switches, minimum size because they carry no DC current
 * A transmission gate ties the gate to VGP and a PMOS parks it at VDDA.

@@ -5,7 +5,8 @@
 * Four units halve the master's mismatch, which moves all eight channels together.
 XMASTER XM VGP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2.5 nf=8 ad=48 as=48 pd=126.4 ps=126.4
 * Four cascode units, the current density of a channel cascode at code 8
-XMCASC IREF VCP XM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=4 ad=28 as=28 pd=82.8 ps=82.8
+* L = 1 for the output resistance that holds the channel against the master over 3.0 to 3.6 V
+XMCASC IREF VCP XM VDDA sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=4 ad=28 as=28 pd=82.8 ps=82.8
 
 * Diode tie from the cascode drain to VGP, a two-square met1 link of 0.25 ohm
 * A kit resistor joins the two ports, because a subcircuit cannot join them by a plain wire.
@@ -17,11 +18,12 @@ XBIASN NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 p
 XBIASM VCP NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cascode bias, three source-type devices in triode under a cascode-unit diode
-* Their drop tracks the master's Vdsat over corners and leaves it 75 to 120 mV above Vdsat at 10 uA.
-XVCPA1 VY1 VCP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVCPA2 VY2 VCP VY1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVCPA3 VY VCP VY2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2.6 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XVCPB VCP VCP VY VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Their drop tracks the master's Vdsat over corners. At L = 4.4 they leave the master 70 to 160 mV above Vdsat.
+* They were 2.6 um long with 0.5 um cascodes, which left the master in triode once the cascodes grew to 1 um.
+XVCPA1 VY1 VCP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4.4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVCPA2 VY2 VCP VY1 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4.4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVCPA3 VY VCP VY2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4.4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XVCPB VCP VCP VY VDDA sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Start-up detector, one unit against a weak sink of about 3 uA
 * DET rises once the sense unit outruns the sink, which releases the pull-downs short of the operating point.
