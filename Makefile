@@ -72,8 +72,8 @@ model: venv layout
 	$(PYTHON) scripts/model_parameters.py $(MODEL_OUT)/spec/model/tt && exit $$status
 
 # Runs outside CI, each recorded under runs/ even when a row misses
-CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high
-CROSSING_BENCHES := untrimmed trim led loop startup pulse
+CROSSINGS := ss_hot,ff_low_hot,ss_shifter,ss_res_low,ff_res_high,ss_res_low_cold,ff_res_high_hot
+CROSSING_BENCHES := untrimmed refchain trim led loop startup pulse
 RECORD := $(PYTHON) benches/record.py
 
 crossings: venv seq layout
@@ -81,7 +81,7 @@ crossings: venv seq layout
 		--out build/signoff/crossings; status=$$?; \
 	$(RECORD) --title "CleanDot at the crossings" --folder build/signoff/crossings --out runs/crossings.md \
 		--command "signoff sim runs/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(JOBS)" \
-		--note "Each block's shortest bench runs at the crossings of the specification's ranges, against the rows of signoff/cleandot.toml, with the core on its extraction as in CI. Sign-off labels a run schematic while any block in it is one." \
+		--note "Every bench (untrimmed, refchain, trim, led, loop, startup and pulse) runs at each of the seven crossings of the specification's ranges, against the rows of signoff/cleandot.toml, with the core on its extraction as in CI (refchain takes its blocks from the schematic). Sign-off labels a run schematic while any block in it is one." \
 		&& exit $$status
 
 # The whole driver at the two crossings where VDDL is lowest and the logic and level shifter slowest
