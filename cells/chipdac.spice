@@ -5,22 +5,23 @@
 * The longest bin's L keeps the ratio error near 0.15 % sigma in the low range.
 * Every group is at least 20 um wide because the model bins on total width. A narrower bit lands in another bin and loses 15 % of its weight.
 * Each branch has a cascode of the same unit count, so every bottom drain sits at the diode's A0.
+* The cascodes are 2 um long, which holds IREF over IREF0 within 0.01 % over 3.0 to 3.6 V (0.02 % at 1 um).
 XDIODE A0 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=180 l=20 nf=9 ad=52.2 as=52.2 pd=365.22 ps=365.22
-XDIODEC IREF0 VNC A0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=180 l=1 nf=9 ad=52.2 as=52.2 pd=365.22 ps=365.22
+XDIODEC IREF0 VNC A0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=180 l=2 nf=9 ad=52.2 as=52.2 pd=365.22 ps=365.22
 
 * Fixed branch, 28 units, so code 8 is 36 units (IREF = 4 IREF0) and a code is 1/36 of it
 XFIXED AF IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=560 l=20 nf=28 ad=162.4 as=162.4 pd=1136.24 ps=1136.24
-XFIXEDC IREF VNC AF VSS sky130_fd_pr__nfet_g5v0d10v5 w=560 l=1 nf=28 ad=162.4 as=162.4 pd=1136.24 ps=1136.24
+XFIXEDC IREF VNC AF VSS sky130_fd_pr__nfet_g5v0d10v5 w=560 l=2 nf=28 ad=162.4 as=162.4 pd=1136.24 ps=1136.24
 
 * Binary branches, 1, 2, 4 and 8 units
 XBIT0 AB0 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBIT0C IREF GC0 AB0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBIT0C IREF GC0 AB0 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBIT1 AB1 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
-XBIT1C IREF GC1 AB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XBIT1C IREF GC1 AB1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XBIT2 AB2 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=20 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
-XBIT2C IREF GC2 AB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
+XBIT2C IREF GC2 AB2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 nf=4 ad=23.2 as=23.2 pd=162.32 ps=162.32
 XBIT3 AB3 IREF0 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=20 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
-XBIT3C IREF GC3 AB3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=1 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
+XBIT3C IREF GC3 AB3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=160 l=2 nf=8 ad=46.4 as=46.4 pd=324.64 ps=324.64
 
 * Bit switches on the cascode gates, VNC when CTk is high and VSS when low
 XINV0P CTB0 CT0 VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -9,21 +9,23 @@ XMINVN RANGEB RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 * loop amplifier and pass device
 XOPAMP VDDA VSS VBG SENSE GATE opamp
 * wide for a low Vgs, which leaves the op-amp output stage 0.25 V at ss 3.0 V
+* It carries the PTAT sinks' current as well as the chain's.
 XMPASS D GATE TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * resistor chain, upper segment
-* Eight equal 2.85 um pieces. Their length puts the mid-code channel current of the extracted core 2.3 % below
-* nominal at tt, which centres ss with low resistors (+14.6 %) against ff with high resistors (-14.6 %).
-XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
-XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
-XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+* Eight equal 2.85 um pieces. Their length puts the mid-code channel current of the extracted core 2.0 % below
+* nominal at tt, which centres ss with low resistors at 3.6 V and 0 C (+14.1 %) against ff with high resistors
+* at 3.0 V and 85 C (-14.1 % on channels 2 to 7).
+XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=173.6
 
 * resistor chain, lower segment
-XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=162.9
-XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=162.9
+XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=173.6
 
 * range switches, force and sense
 * The sense switches carry no current, so their resistance never enters IR.
@@ -50,26 +52,29 @@ XMPB VCP VCP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=
 XMNV VCP VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PTAT core
-* IPTAT = kT/q ln 8 / RP, about 1.6 uA at tt. Every MOS is a self-cascoded pair
-* (long lower device, short upper device on the same gate), so the PTAT share adds little
-* to the chain's change over 3.0 to 3.6 V. The lower devices run in triode by design.
+* IPTAT = kT/q ln 8 / RP, about 1.55 uA at tt. Every MOS is a self-cascoded pair
+* (long lower device, short upper device on the same gate), and the lower devices run in triode by design.
+* The self-cascodes alone let the core move 0.62 % over 3.0 to 3.6 V, because each side has one drain on a
+* ground-referenced node and one on a VDDA-referenced node. XMNBX and XMQAX are true cascodes on separate
+* biases, which bring the core to 0.015 % and IREF to 0.014 %.
 * The NMOS pair is 512 um2 a side, which holds its offset near 0.5 mV, 1 % of kT/q ln 8.
 * Each PMOS lower device is two 8/20 in series, past the longest bin, which halves the mirror's error.
 XMQA1 WA VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQA2 YA VPP WA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQAC NA VPP YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQAX NA VPC NAD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQAC NAD VPP YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQB1 WB VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQB2 YB VPP WB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQBC VPP VPP YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNAC NA NA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNA XA NA EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* The B side's drain follows VDDA through the PMOS diode, and the self-cascode alone let the core move 0.62 %
-* over 3.0 to 3.6 V. XMNBX is a true cascode on a fixed bias, which holds XB within 0.5 mV.
 XMNBX VPP VNCB NBD VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNBC NBD NA XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMNB XB NA RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* 34.9 kohm, same res_high_po as the chain so the PTAT share tracks the sheet
-XRP RB EB VSS sky130_fd_pr__res_high_po_2p85 l=310
+* About 35 kohm of 5 V n+ diffusion. Its sheet moves ±10 % between the resistor corners, where res_high_po
+* moves -14.8 and +13.8 %, so the PTAT share pulls both ends of the untrimmed window in. The 6 um width holds
+* its share of the transistor corner (active CD) to about 0.1 %.
+XRP RB EB VSS sky130_fd_pr__res_generic_nd__hv w=6 l=1840
 
 * PTAT bipolars, N = 8
 * The kit pnp ignores mult, so the eight emitters are separate instances.
@@ -95,26 +100,36 @@ XMSTART VPP SU NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 
 * PTAT copy and sinks on the pass source
 * One unit always, a second unit in the high range, so the share follows RANGE.
-* NMOS units of 8/20 keep each copy's error near 0.7 %.
+* Each sink is 10.8/8 of the core current, which makes the PTAT share 22 % of IREF0 at tt. The diffusion
+* resistor's tc1 of 1.4e-3 calls for that share, and it leaves the channel current within 0.29 % over 0 to 85 C
+* at tt (0.25 % at slow, 0.41 % at fast).
 * The sinks draw from TOP, which sits at VBG. On the pass drain they saw the full VDDA step and moved 0.25 %.
+* XMQCX holds the copy's drain at a VDDA-referenced level, like the core's B side.
 XMQC1 WC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQC2 YC VPP WC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQCC VNP VPP YC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQCX VNP VPC NCD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQCC NCD VPP YC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNCC VNP VNP XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC XC VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNS1C TOP VNP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNS1 X1 VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNS2C TOP GS2 X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNS2 X2 GS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNS1C TOP VNP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=1 ad=3.13 as=3.13 pd=22.18 ps=22.18
+XMNS1 X1 VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=20 ad=3.13 as=3.13 pd=22.18 ps=22.18
+XMNS2C TOP GS2 X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=1 ad=3.13 as=3.13 pd=22.18 ps=22.18
+XMNS2 X2 GS2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=20 ad=3.13 as=3.13 pd=22.18 ps=22.18
 
 * cascode bias for XMNBX
-* A PTAT copy into two NMOS diodes puts VNCB near 2.2 V, which leaves XMNBX in saturation at 3.0 V and NBD
-* 0.28 V above XB. A pull-up from VDDA in place of the copy let VNCB move 100 mV with the supply.
+* A PTAT copy into two NMOS diodes puts VNCB near 2.1 V, which leaves XMNBX and XMNBC at least 140 mV above
+* Vdsat at 3.0 V. A pull-up from VDDA in place of the copy let VNCB move 100 mV with the supply.
 XMQD1 WD VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQD2 YD VPP WD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMQDC VNCB VPP YD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNK1 VNCB VNCB K1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNK2 K1 K1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNK1 VNCB VNCB K1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNK2 K1 K1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* cascode bias for XMQAX and XMQCX, a copy of VCP
+* It runs from the XMNBX bias, which is up as soon as VPP falls. Gated from VCP, the two cascodes and the
+* VNP copy formed a loop that held at zero current through start-up.
+XMNKS VPC K1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPC VPC VPC VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * high-range unit gate switch
 XMNG VNP RANGE GS2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
