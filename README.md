@@ -107,7 +107,7 @@ Gray level L is loaded as code L - 1. Words are shifted in on each rising CLK wh
 | Block | File | Contents |
 |---|---|---|
 | opamp | cells/opamp.spice | two-stage Miller op-amp, PMOS input pair, beta-multiplier bias with start-up |
-| vtoi | cells/vtoi.spice | forces VBG across a res_high_po chain, force-and-sense range switch, PTAT correction of about 16.5 % with its start-up, cascoded PMOS turnaround that sources IREF0 |
+| vtoi | cells/vtoi.spice | forces VBG across a res_high_po chain, force-and-sense range switch, PTAT correction of about 22 % across a 5 V n+ diffusion resistor with its start-up, cascoded PMOS turnaround that sources IREF0 |
 | chipdac | cells/chipdac.spice | cascoded NMOS diode of 9 units, fixed branch of 28 units and binary branches of 1 to 8 units switched at the cascode gates, a gain of 4 at code 8 |
 | mirror | cells/mirror.spice | wide-swing PMOS cascode master of four 20 uA units (IREF = 80 uA), cascode bias, VGP and VCP decoupling and a start-up pull-down |
 | chsrc | cells/chsrc.spice | main source of 109 units, trim sources of 2, 4, 8 and 16 units switched at the gate, shared cascode |
@@ -178,7 +178,7 @@ These make targets run longer sweeps and write their records under runs/, misses
 |---|---|---|---|
 | `make corners` | typ at tt, slow and fast | runs/corners.md | LED charge error -0.71 % (fast), supply current 0.214 mA (fast) |
 | `make mc` | typ at tt, nominal and 8 mismatch samples | runs/mc.md | LED charge error -0.35 % (sample 6), supply current 0.175 mA |
-| `make crossings` | untrimmed, trim, led, loop, startup and pulse at ss 85 C, ff 3.0 V 85 C, ss with VDDA 3.6 V and VDDL 1.62 V, ss with low resistors and ff with high resistors, both ranges | runs/crossings.md | untrimmed +14.61 % (ss, low resistors) and -14.59 % (ff, high resistors), level-1 charge -4.09 % (ff 3.0 V 85 C, low range, LED source 1.7 V) |
+| `make crossings` | untrimmed, refchain, trim, led, loop, startup and pulse at ss 85 C, ff 3.0 V 85 C, ss with VDDA 3.6 V and VDDL 1.62 V, ss with low resistors, ff with high resistors, ss with low resistors at 3.6 V and 0 C, and ff with high resistors at 3.0 V and 85 C, both ranges | runs/crossings.md | untrimmed +14.61 % (ss, low resistors) and -14.59 % (ff, high resistors), level-1 charge -4.09 % (ff 3.0 V 85 C, low range, LED source 1.7 V) |
 | `make crossings-line` | line at ss 85 C and at ss with VDDA 3.6 V and VDDL 1.62 V, both ranges | runs/crossings_line.md | level-1 charge -0.40 %, channel current -14.40 % (ss 85 C) |
 | `make pex` | signoff/core.toml, and the rows that hold the extracted core (untrimmed, trim, pixel, led) | build/signoff/ | |
 | `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
