@@ -9,23 +9,24 @@ XMINVN RANGEB RANGE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.
 * loop amplifier and pass device
 XOPAMP VDDA VSS VBG SENSE GATE opamp
 * wide for a low Vgs, which leaves the op-amp output stage 0.25 V at ss 3.0 V
-* It carries the PTAT sinks' current as well as the chain's.
-XMPASS D GATE TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* It carries the PTAT sinks' current as well as the chain's, so it is 80 um wide to stay 58 mV above Vdsat
+* at ss, 0 C and 3.0 V with low resistors in the high range.
+XMPASS D GATE TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * resistor chain, upper segment
 * Eight equal 2.85 um pieces. Their length puts the mid-code channel current of the extracted core 2.0 % below
-* nominal at tt, which centres ss with low resistors at 3.6 V and 0 C (+14.1 %) against ff with high resistors
-* at 3.0 V and 85 C (-14.1 % on channels 2 to 7).
-XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
-XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
-XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+* nominal at tt, which centres ss with low resistors at 3.6 V and 0 C (+14.03 %) against ff with high resistors
+* at 3.0 V and 85 C (-14.04 % on channels 2 to 7).
+XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=173.4
 
 * resistor chain, lower segment
-XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=173.6
-XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=173.6
+XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=173.4
 
 * range switches, force and sense
 * The sense switches carry no current, so their resistance never enters IR.
@@ -100,17 +101,18 @@ XMSTART VPP SU NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 
 * PTAT copy and sinks on the pass source
 * One unit always, a second unit in the high range, so the share follows RANGE.
+* The copy runs at twice the core current into a 16/20 diode, which halves its share of the chain's mismatch.
 * Each sink is 10.8/8 of the core current, which makes the PTAT share 22 % of IREF0 at tt. The diffusion
 * resistor's tc1 of 1.4e-3 calls for that share, and it leaves the channel current within 0.29 % over 0 to 85 C
 * at tt (0.25 % at slow, 0.41 % at fast).
 * The sinks draw from TOP, which sits at VBG. On the pass drain they saw the full VDDA step and moved 0.25 %.
 * XMQCX holds the copy's drain at a VDDA-referenced level, like the core's B side.
-XMQC1 WC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQC2 YC VPP WC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQCX VNP VPC NCD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQCC NCD VPP YC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNCC VNP VNP XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNC XC VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMQC1 WC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMQC2 YC VPP WC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMQCX VNP VPC NCD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMQCC NCD VPP YC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNCC VNP VNP XC VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMNC XC VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNS1C TOP VNP X1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=1 ad=3.13 as=3.13 pd=22.18 ps=22.18
 XMNS1 X1 VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=20 ad=3.13 as=3.13 pd=22.18 ps=22.18
 XMNS2C TOP GS2 X2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=10.8 l=1 ad=3.13 as=3.13 pd=22.18 ps=22.18

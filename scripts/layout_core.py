@@ -32,7 +32,7 @@ ROW_PITCH = 27.0
 ROWS, COLUMNS = 8, 36
 
 # Cascode unit: one 20 um finger
-CASCODE_L, CASCODE_W, CASCODE_SD = 1.0, 20.0, 0.7
+CASCODE_L, CASCODE_W, CASCODE_SD = 0.5, 20.0, 0.7
 CASCODE_PITCH = CASCODE_L + CASCODE_SD
 CASCODE_ROW_PITCH = 29.0
 CASCODE_UNITS = 125
@@ -41,10 +41,10 @@ CASCODE_UNITS = 125
 # name, type, W, L, fingers, drain, gate, source; {c} is the channel, {b} the trim bit
 DEVICES = [
     ("XMIRROR.XBIASP", "p", 15, 2.5, 1, "NB", "VGP", "VDDA"),
-    ("XMIRROR.XVCPA1", "p", 20, 4.4, 1, "VY1", "VCP", "VDDA"),
-    ("XMIRROR.XVCPA2", "p", 20, 4.4, 1, "VY2", "VCP", "VY1"),
-    ("XMIRROR.XVCPA3", "p", 20, 4.4, 1, "VY", "VCP", "VY2"),
-    ("XMIRROR.XVCPB", "p", 20, 1.0, 1, "VCP", "VCP", "VY"),
+    ("XMIRROR.XVCPA1", "p", 20, 2.6, 1, "VY1", "VCP", "VDDA"),
+    ("XMIRROR.XVCPA2", "p", 20, 2.6, 1, "VY2", "VCP", "VY1"),
+    ("XMIRROR.XVCPA3", "p", 20, 2.6, 1, "VY", "VCP", "VY2"),
+    ("XMIRROR.XVCPB", "p", 20, 0.5, 1, "VCP", "VCP", "VY"),
     ("XMIRROR.XSENSE", "p", 30, 2.5, 1, "DET", "VGP", "VDDA"),
     ("XMIRROR.XKICKP", "p", 2, 0.5, 1, "KICK", "DET", "VDDA"),
     ("XMIRROR.XBIASN", "n", 4, 4, 1, "NB", "NB", "VSS"),

@@ -85,3 +85,18 @@ In ngspice a `let` named after a node (iref0, code) replaces that node's vector,
 
 ## CI ran past 30 minutes on 8 cores
 With the model, logic and flow benches added, a clean-clone CI took 2,171 s. The rows ran six simulations at once and were bound by CPU, the drawn core's configuration ran only after the whole driver's, and the removed-PTAT fault reran its six start-up runs two at a time at 20 ns steps while saving every node. The start-up bench now uses a 50 ns step ceiling and saves only the LED currents, which moved the settle times by at most 0.03 us, and the core's configuration runs beside the whole driver's. Seven simulations at once brought CI to 1,507 s, but `free -g` then read 20 GiB used (about 21.5 GB), over the 20 GB bound for CI, so CI now runs as many as 20 GB holds at 3.15 GB each, six on this machine. That run took 1,873 s, just over the 30-minute aim, with memory at 19.3 GB.
+
+## Untrimmed window used up at the crossings
+On the drawn core the untrimmed mid-code current spanned 30.01 % between ss with low resistors at 3.6 V and 0 C (+15.03 % in the low range) and ff with high resistors at 3.0 V and 85 C (-14.98 % on channels 2 to 7), so no centring could bring both within 15 %. Three terms had grown past their share. IREF moved 0.159 % over 3.0 to 3.6 V at slow, almost all of it in the PTAT core and its sinks, whose drains sat on nodes that follow VDDA. The channel moved 0.22 % against the master with 0.5 um cascodes. The PTAT resistor was res_high_po, so the whole current followed its sheet. The PTAT core and its copy now have true cascodes on separate biases, the sinks draw from TOP, the cascodes of the channels and the master are 1 um long, and the PTAT resistor is 5 V n+ diffusion. The table gives each term, measured on untrimmed and refchain and summed over the two crossings.
+
+| Term | Figure | Share of the window |
+|---|---|---|
+| Sheet, res_high_po chain and n+ diffusion PTAT resistor (tt, 3.3 V, 27 C) | +13.66 % and -13.31 % around -2.01 % | 26.97 % |
+| Transistor corner and body width (ss and ff against tt, 27 C) | +0.50 % and -0.51 % | 1.01 % |
+| Supply, IREF span and channel-over-IREF span at slow | 0.014 % and 0.081 % | 0.09 % |
+| PTAT residual over 0 to 85 C at tt | -0.18 % at 0 C, -0.27 % at 85 C | none, because both ends fall |
+| Strap estimate (channels 2 to 7 against 0 and 1) | -0.13 % | 0.13 % |
+| Measured, both crossings (extracted core) | +14.03 % and -14.04 % | 28.07 % |
+
+## PTAT core held at zero by its cascode bias
+The first bias for the PTAT core's PMOS cascodes was vtoi's own VCP. VCP is made from VNP, and VNP comes through the cascoded copy, so the three formed a loop that rested at zero current. Refchain's operating point found the running state, but the start-up bench stayed at 0.32 mA in the low range at tt after 40 us. The cascodes now take a bias diode of their own, fed from the NMOS cascode's bias branch, which conducts as soon as the start-up device pulls VPP down.
