@@ -14,9 +14,8 @@ XOPAMP VDDA VSS VBG SENSE GATE opamp
 XMPASS D GATE TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
 
 * resistor chain, upper segment
-* Eight equal 2.85 um pieces. Their length puts the mid-code channel current of the extracted core 2.0 % below
-* nominal at tt, which centres ss with low resistors at 3.6 V and 0 C (+14.03 %) against ff with high resistors
-* at 3.0 V and 85 C (-14.04 % on channels 2 to 7).
+* Eight equal 2.85 um pieces. Their length was set to centre ss with low resistors at 3.6 V and 0 C against
+* ff with high resistors at 3.0 V and 85 C. With the present PTAT core the two read +14.45 and -13.36 %.
 XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
 XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
 XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
@@ -58,20 +57,24 @@ XMNV VCP VNP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16
 * The self-cascodes alone let the core move 0.62 % over 3.0 to 3.6 V, because each side has one drain on a
 * ground-referenced node and one on a VDDA-referenced node. XMNBX and XMQAX are true cascodes on separate
 * biases, which bring the core to 0.015 % and IREF to 0.014 %.
-* The NMOS pair is 512 um2 a side, which holds its offset near 0.5 mV, 1 % of kT/q ln 8.
-* Each PMOS lower device is two 8/20 in series, past the longest bin, which halves the mirror's error.
-XMQA1 WA VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQA2 YA VPP WA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The NMOS pair is 800 um2 a side (40/20, W/L 2), which holds its offset near 0.4 mV, 0.75 % of kT/q ln 8.
+* Each PMOS lower device is three 12/20 in series, W/L 0.2 at 720 um2. The upper devices keep their
+* W/L (32 and 8) at the longer L.
+* Keep the core at this area. At two by two 32/16 a side with these PMOS, start-up reached 21.6 us at fast.
+XMQA1 WA VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMQA2 WA2 VPP WA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMQA3 YA VPP WA2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMQAX NA VPC NAD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQAC NAD VPP YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQB1 WB VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQB2 YB VPP WB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMQBC VPP VPP YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNAC NA NA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMNA XA NA EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMQAC NAD VPP YA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMQB1 WB VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMQB2 WB2 VPP WB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMQB3 YB VPP WB2 VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMQBC VPP VPP YB VDDA sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMNAC NA NA XA VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNA XA NA EA VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMNBX VPP VNCB NBD VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMNBC NBD NA XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XMNB XB NA RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMNBC NBD NA XB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=1.25 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMNB XB NA RB VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * About 35 kohm of 5 V n+ diffusion. Its sheet moves ±10 % between the resistor corners, where res_high_po
 * moves -14.8 and +13.8 %, so the PTAT share pulls both ends of the untrimmed window in. The 6 um width holds
 * its share of the transistor corner (active CD) to about 0.1 %.
@@ -107,6 +110,8 @@ XMSTART VPP SU NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 * at tt (0.25 % at slow, 0.41 % at fast).
 * The sinks draw from TOP, which sits at VBG. On the pass drain they saw the full VDDA step and moved 0.25 %.
 * XMQCX holds the copy's drain at a VDDA-referenced level, like the core's B side.
+* Keep the copy, its diode and the sinks at this size. At four times their area the gate load on VNP
+* stretched start-up to 25 us at slow.
 XMQC1 WC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMQC2 YC VPP WC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMQCX VNP VPC NCD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
