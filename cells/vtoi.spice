@@ -110,8 +110,7 @@ XMSTART VPP SU NA VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 * at tt (0.25 % at slow, 0.41 % at fast).
 * The sinks draw from TOP, which sits at VBG. On the pass drain they saw the full VDDA step and moved 0.25 %.
 * XMQCX holds the copy's drain at a VDDA-referenced level, like the core's B side.
-* Keep the copy, its diode and the sinks at this size. At four times their area the gate load on VNP
-* stretched start-up to 25 us at slow.
+* Keep the copy, its diode and the sinks at this size. At four times their area start-up took 25 us at slow.
 XMQC1 WC VPP VDDA VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMQC2 YC VPP WC VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMQCX VNP VPC NCD VDDA sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58

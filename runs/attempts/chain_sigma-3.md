@@ -43,7 +43,7 @@ The row is met: 0.635 % at tt in the low range. Shares are the standard deviatio
 | untrimmed at ff_res_high_hot | -13.36 % (-13.40 % high range) | ±14.7 % |
 
 ## Analysis
-Note that most of the drop from 0.818 % is not the core's doing. The added series instances reorder the kit's random draws, and the channel mirror, whose devices did not change, moved from 0.610 to 0.549 % at tt in the low range. With the master's draw as before, the total would be near 0.69 %. The IREF0 share fell from 0.407 to 0.327 %. Enlarging the NMOS pair alone (40/20, with no new instances and so the same draws) gave only 0.808 %, so the PMOS mirror carried more of the core's error than the pair did.
+Note that most of the drop from 0.818 % is not the core's doing. The added series instances reorder the kit's random draws, and the channel mirror, whose devices did not change, moved from 0.610 to 0.549 % at tt in the low range. Taken in quadrature with the mirror share at its old 0.610 %, the total would be near 0.69 %. The IREF0 share fell from 0.407 to 0.327 %. Enlarging the NMOS pair alone (40/20, with no new instances and so the same draws) gave only 0.808 %, so most of the IREF0 gain came from the PMOS mirror.
 
 Larger versions were limited by start-up, which was 8.3 us at slow before this attempt.
 
@@ -54,6 +54,6 @@ Larger versions were limited by start-up, which was 8.3 us at slow before this a
 | as before | four times the area | 0.693 % | 24.9 us (slow) |
 | pair two by two 32/16, PMOS three 12/20 | as before | 0.709 % | 21.6 us (fast) |
 
-The pair at two by two 32/16 started later than with four 24/12, so start-up time is not monotonic in the core's gate area. The larger loads on VPP and VNP are a likely cause, but the start-up circuit was not reworked in this attempt.
+With the pair at two by two 24/12 (the other devices as in the second row), start-up took 25.2 us at slow, so start-up time is not monotonic in the core's gate area. The larger loads on VPP and VNP are a likely cause, but the start-up circuit was not reworked in this attempt.
 
 The untrimmed window moved up by about 0.4 % (it was +14.03 and -13.93 %) because the stacked PMOS and the new upper devices shift the core current. Both ends remain inside ±14.7 %, with 0.25 % to spare at ss_res_low_cold. The bench measures channels 0 and 1 only, and channels 2 to 7 were not rerun.
