@@ -8,11 +8,11 @@ CleanDot untrimmed channel current at mid codes
 set num_threads=1
 op
 
-* channels 0 and 1 are the drawn core's
-let err0 = 100*(i(vled0)/v(nominal) - 1)
-let err1 = 100*(i(vled1)/v(nominal) - 1)
+* channels 0 and 1 are the drawn core's, channels 2 to 7 carry the strap estimates
 print i(vled0) i(vled1) v(xdut.vgp) v(xdut.vcp) v(xdut.iref0) v(xdut.iref)
-echo "err_pct = $&err0"
-echo "err_pct = $&err1"
+foreach channel 0 1 2 3 4 5 6 7
+  let err = 100*(i(vled$channel)/v(nominal) - 1)
+  echo "err_pct = $&err"
+end
 .endc
 .end

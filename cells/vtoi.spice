@@ -15,17 +15,17 @@ XMPASS D GATE TOP VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=1
 
 * resistor chain, upper segment
 * Eight equal 2.85 um pieces. Their length was set to centre ss with low resistors at 3.6 V and 0 C against
-* ff with high resistors at 3.0 V and 85 C. With the present PTAT core the two read +14.45 and -13.36 %.
-XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
-XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
-XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
-XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+* ff with high resistors at 3.0 V and 85 C. With the present PTAT core the two read +13.82 and -13.96 %.
+XRU1 TOP RU1 VSS sky130_fd_pr__res_high_po_2p85 l=174.6
+XRU2 RU1 RU2 VSS sky130_fd_pr__res_high_po_2p85 l=174.6
+XRU3 RU2 RU3 VSS sky130_fd_pr__res_high_po_2p85 l=174.6
+XRU4 RU3 MID VSS sky130_fd_pr__res_high_po_2p85 l=174.6
 
 * resistor chain, lower segment
-XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
-XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
-XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=173.4
-XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=173.4
+XRL1 MID RL1 VSS sky130_fd_pr__res_high_po_2p85 l=174.6
+XRL2 RL1 RL2 VSS sky130_fd_pr__res_high_po_2p85 l=174.6
+XRL3 RL2 RL3 VSS sky130_fd_pr__res_high_po_2p85 l=174.6
+XRL4 RL3 VSS VSS sky130_fd_pr__res_high_po_2p85 l=174.6
 
 * range switches, force and sense
 * The sense switches carry no current, so their resistance never enters IR.
