@@ -114,10 +114,10 @@ def nominal_parameters():
         edge_charge_c=-0.3e-12,
         high=RangeParameters(iref0_a=20e-6, dac_gain=1.0, main_gain=1.0, trim_gain=1.0, supply_per_v=0.0022,
                              conductance_per_v=0.0038, knee_v=0.124, knee_power=1.32, switch_ohm=20.0,
-                             vtoi_sigma_pct=0.267, source_unit_sigma_pct=0.937, dac_unit_sigma_pct=0.315),
+                             vtoi_sigma_pct=0.264, source_unit_sigma_pct=0.954, dac_unit_sigma_pct=0.324),
         low=RangeParameters(iref0_a=10e-6, dac_gain=1.0, main_gain=1.0, trim_gain=1.0, supply_per_v=0.0022,
                             conductance_per_v=0.0040, knee_v=0.093, knee_power=1.34, switch_ohm=33.0,
-                            vtoi_sigma_pct=0.322, source_unit_sigma_pct=1.296, dac_unit_sigma_pct=0.413),
+                            vtoi_sigma_pct=0.317, source_unit_sigma_pct=1.307, dac_unit_sigma_pct=0.425),
     )
 
 

@@ -288,17 +288,17 @@ def test_uniformity_record_with_a_stand_in():
     uniformity = load_bench("uniformity")
     before, after, result = uniformity.record(model.nominal_parameters(), np.random.default_rng(uniformity.SEED), nearest_codes)
     assert len(result.codes) == 192
-    assert before == pytest.approx(16.8999, abs=1e-3)
-    assert after == pytest.approx(1.7260, abs=1e-3)
+    assert before == pytest.approx(16.9369, abs=1e-3)
+    assert after == pytest.approx(1.7298, abs=1e-3)
 
 
 def test_uniformity_record_with_the_trim_tool():
-    # The same draw as uniformity_192 of the sign-off record (1.6188 %), so a halved or doubled result fails
+    # The same draw as uniformity_192 of the sign-off record (1.6298 %), so a halved or doubled result fails
     uniformity = load_bench("uniformity")
     before, after, result = uniformity.record(model.nominal_parameters(), np.random.default_rng(uniformity.SEED), uniformity.pixel_codes)
     assert not result.warnings
-    assert before == pytest.approx(16.8999, abs=1e-3)
-    assert after == pytest.approx(1.6188, abs=1e-3)
+    assert before == pytest.approx(16.9369, abs=1e-3)
+    assert after == pytest.approx(1.6298, abs=1e-3)
 
 
 def test_uniformity_refuses_a_code_out_of_range():

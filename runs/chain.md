@@ -6,26 +6,26 @@ The run's values and every figure that its benches printed are in runs/chain/val
 
 | Run | |
 |---|---|
-| Command | `signoff sim signoff/cleandot.toml chain --corner tt --samples 100 -j 2` |
-| Recorded at commit | cfd9cdf |
-| Finished | 2026-12-25 02:43 UTC |
-| Rows not met | 0 |
+| Command | `signoff sim signoff/cleandot.toml chain --corner tt --samples 100 -j 1` |
+| Recorded at commit | 26a2732 |
+| Finished | 2026-12-25 05:09 UTC |
+| Rows not met | 1 |
 
 ## Rows
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | at most 0.75 | 0.74117 | % | tt range_hi=0, sigma of 100 samples | 0.55313 | 0.74117 | met on the schematic |
-| Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | at most 5 | 1.1605 | mV | tt range_hi=0, sigma of 100 samples | 1.1605 | 1.1605 | met on the schematic |
-| Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | at most 0.35 | 0.23023 | % | tt range_hi=0, sigma of 100 samples | 0.15818 | 0.23023 | met on the schematic |
+| Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | at most 0.75 | 0.75216 | % | tt range_hi=0, sigma of 100 samples | 0.56911 | 0.75216 | missed on the schematic |
+| Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | at most 5 | 1.0387 | mV | tt range_hi=1, sigma of 100 samples | 1.0387 | 1.0387 | met on the schematic |
+| Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | at most 0.35 | 0.21687 | % | tt range_hi=0, sigma of 100 samples | 0.14916 | 0.21687 | met on the schematic |
 
 ## Values
 
 | Row | Where | Value | Unit | Netlist |
 |---|---|---|---|---|
-| chain_sigma | tt range_hi=0, sigma of 100 samples | 0.7411653449954485 | % | schematic |
-| chain_sigma | tt range_hi=1, sigma of 100 samples | 0.553131294257402 | % | schematic |
-| chain_offset | tt range_hi=0, sigma of 100 samples | 1.1604779929026765 | mV | schematic |
-| chain_offset | tt range_hi=1, sigma of 100 samples | 1.160477782347957 | mV | schematic |
-| chain_turnaround | tt range_hi=0, sigma of 100 samples | 0.23023043205131538 | % | schematic |
-| chain_turnaround | tt range_hi=1, sigma of 100 samples | 0.1581819443860056 | % | schematic |
+| chain_sigma | tt range_hi=0, sigma of 100 samples | 0.752156505313122 | % | schematic |
+| chain_sigma | tt range_hi=1, sigma of 100 samples | 0.5691090193975105 | % | schematic |
+| chain_offset | tt range_hi=0, sigma of 100 samples | 1.0387016129243598 | mV | schematic |
+| chain_offset | tt range_hi=1, sigma of 100 samples | 1.0387035873200912 | mV | schematic |
+| chain_turnaround | tt range_hi=0, sigma of 100 samples | 0.21687278506921234 | % | schematic |
+| chain_turnaround | tt range_hi=1, sigma of 100 samples | 0.14916070701279058 | % | schematic |
