@@ -205,4 +205,9 @@ Crossed conditions (for example ss at 85 C, or ss with low resistors) were run o
 No noise analysis was run.
 The sequencer's input setup and hold times are not characterised.
 
-Every row of the sign-off configuration has a value in the recorded run.
+The rows below are part of the sign-off configuration but have no value in the recorded run.
+
+| Row | Parameter | Limit |
+|---|---|---|
+| refchain_iref_span | Reference chain (IREF) span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | at most 0.05 % |
+| refchain_channel_span | Channel current over IREF, span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | at most 0.1 % |
