@@ -18,53 +18,55 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 Every figure below is copied from the table of the sign-off record in runs/signoff.md, which keeps every value and printed figure of the run in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same record.
 
-Placeholder: runs/signoff.md holds the run at commit c8a2363, which was recorded with uncommitted changes in the tree, so these figures are to be copied again from the record that `make record` writes after a clean CI run (see Continuous integration). The chain rows will then also hold their slow and fast values.
+The record was made by `make record` after `.ci/run` on a clean clone of commit 2e1c759 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| Untrimmed channel current at mid codes, error from nominal (extracted core) | at least -15, at most 15 % | -14.208 % | slow range_hi=1 | extracted core | met |
-| Channel current after chip trim at 27 C, error from nominal over 3.0 to 3.6 V and 0 to 85 C (extracted core) | at least -3, at most 3 % | 1.668 % | fast range_hi=0 | extracted core | met |
-| Chip DAC code 0 against code 8 (extracted core) | at most -15 % | -22.181 % | fast range_hi=1 | extracted core | met |
-| Chip DAC code 15 against code 8 (extracted core) | at least 15 % | 19.379 % | slow range_hi=1 | extracted core | met |
-| Smallest chip DAC step, in % of the code-8 current, so the steps are monotonic (extracted core) | at least 2 % | 2.7554 % | fast range_hi=0 | extracted core | met |
-| Largest chip DAC step, in % of the code-8 current (extracted core) | at most 3 % | 2.7944 % | slow range_hi=0 | extracted core | met |
-| Pixel DAC code 0 against code 8 (extracted core) | at most -10 % | -12.661 % | slow range_hi=1 | extracted core | met |
-| Pixel DAC code 15 against code 8 (extracted core) | at least 10 % | 11.04 % | slow range_hi=1 | extracted core | met |
-| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 % | 0.09608 % | tt range_hi=1, mean of 30 samples | extracted core, kit mismatch on every device | met |
-| Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | at most 2 % | 0.2721 % | slow range_hi=1 temp=85 vdd=3.0 | extracted core | met |
-| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.638 % | fast range_hi=0 | extracted core | met |
-| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.638 % | fast range_hi=0 | extracted core | met |
-| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | at least -15, at most 15 % | -14.337 % | slow range_hi=1 | extracted core | met |
-| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.3337 % | tt | extracted core | met |
-| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1734 mA | tt | extracted core | met |
-| V-to-I loop phase margin (schematic) | at least 50 deg | 64.965 deg | fast range_hi=0 | schematic | met |
-| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 15.159 us | slow range_hi=1 | extracted core | met |
-| Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 % | 0.1544 % | slow range_hi=1 | extracted core | met |
-| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 % | 0.31102 % | slow range_hi=0 | extracted core | met |
+| Untrimmed channel current at mid codes, error from nominal (extracted core) | at least -15, at most 15 % | -13.436 % | slow range_hi=1 | extracted core | met |
+| Channel current after chip trim at 27 C, error from nominal over 3.0 to 3.6 V and 0 to 85 C (extracted core) | at least -3, at most 3 % | -1.278 % | slow range_hi=1 | extracted core | met |
+| Chip DAC code 0 against code 8 (extracted core) | at most -15 % | -22.207 % | slow range_hi=0 | extracted core | met |
+| Chip DAC code 15 against code 8 (extracted core) | at least 15 % | 19.408 % | slow range_hi=0 | extracted core | met |
+| Smallest chip DAC step, in % of the code-8 current, so the steps are monotonic (extracted core) | at least 2 % | 2.7581 % | fast range_hi=0 | extracted core | met |
+| Largest chip DAC step, in % of the code-8 current (extracted core) | at most 3 % | 2.7967 % | slow range_hi=0 | extracted core | met |
+| Pixel DAC code 0 against code 8 (extracted core) | at most -10 % | -12.638 % | slow range_hi=0 | extracted core | met |
+| Pixel DAC code 15 against code 8 (extracted core) | at least 10 % | 11.015 % | slow range_hi=0 | extracted core | met |
+| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 % | 0.10504 % | tt range_hi=1, mean of 30 samples | extracted core, kit mismatch on every device | met |
+| Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | at most 2 % | 0.1389 % | tt range_hi=1 temp=85 vdd=3.0 | extracted core | met |
+| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.6258 % | fast range_hi=0 | extracted core | met |
+| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.6258 % | fast range_hi=0 | extracted core | met |
+| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | at least -15, at most 15 % | -13.434 % | slow range_hi=1 | extracted core | met |
+| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.2893 % | tt | extracted core | met |
+| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1785 mA | tt | extracted core | met |
+| V-to-I loop phase margin (schematic) | at least 50 deg | 64.109 deg | fast range_hi=0 | schematic | met |
+| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 10.067 us | fast range_hi=0 | extracted core | met |
+| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 % | 0.1661 % | tt | model fitted from block runs, against the analog top level with the extracted core | met |
+| Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | at most 3 % | 1.6298 % | tt | model, nominal parameters | met (stretch) |
+| Sequencer RTL against its reference model in Icarus: pulses that differ | at most 0 | 0 | tt | RTL | met |
+| Sequencer RTL against its reference model in Icarus: pulses compared | at least 1000 | 14776 | tt | RTL | met |
+| Sequencer outputs that are unknown after reset in Icarus | at most 0 | 0 | tt | RTL | met |
+| Routing and antenna violations after the OpenROAD flow for sky130hd | at most 0 | 0 | tt | flow layout | met |
+| Worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 8.5282 ns | tt | flow layout, extracted RC | met |
+| Worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.8825 ns | tt | flow layout, extracted RC | met |
+| Worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 9.3797 ns | tt | flow layout, extracted RC | met |
+| Worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.2683 ns | tt | flow layout, extracted RC | met |
+| Derate that the flow's timing applied, early and late | at least 5 % | 5 % | tt | flow layout | met |
+| Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 % | 0.1614 % | slow range_hi=1 | extracted core | met |
+| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 % | 0.31106 % | slow range_hi=0 | extracted core | met |
 | LED charge outside the pulse windows after the first strobe, worst channel, against a level-1 charge (transistors) | at most 1 % | 0 % | tt range_hi=0 | extracted core | met |
 | LED charge outside the pulse windows after the first strobe in the sixteen-level run, worst channel, against a level-1 charge (transistors) | at most 1 % | 0 % | tt | extracted core | met |
-| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | at least -5, at most 5 % | -2.8898 % | fast range_hi=0 vled=1.7 | extracted core | met |
-| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | at least -5, at most 5 % | -0.301 % | fast range_hi=0 vled=1.7 | extracted core | met |
-| Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | at least -3, at most 3 % | -1.9312 % | slow range_hi=0 sample 13 | schematic core, kit mismatch | met |
-| Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | at most 0.75 % | 0.70979 % | tt range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
-| Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | at most 5 mV | 1.001 mV | tt range_hi=1, sigma of 30 samples | schematic, kit mismatch | met |
-| Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | at most 0.35 % | 0.22979 % | tt range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
-| Reference chain (IREF) change over VDDA 3.0 to 3.6 V (schematic) | at most 0.3 % | 0.089254 % | slow range_hi=0 | schematic | met |
-| Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 85.271 mV | slow range_hi=0 | schematic | met |
-| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 % | 0.1597 % | tt | model fitted from block runs, against the analog top level with the extracted core | met |
-| Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | at most 3 % (stretch) | 1.6188 % | tt | model, nominal parameters | met |
-| Sequencer RTL against its reference model in Icarus: pulses that differ | at most 0 | 0 | one run, no corner | RTL | met |
-| Sequencer RTL against its reference model in Icarus: pulses compared | at least 1000 | 14776 | one run, no corner | RTL | met |
-| Sequencer outputs that are unknown after reset in Icarus | at most 0 | 0 | one run, no corner | RTL | met |
-| Routing and antenna violations after the OpenROAD flow for sky130hd | at most 0 | 0 | one run, no corner | flow layout | met |
-| Worst setup slack at the slow corner with a 5 % derate | at least 0 ns | 8.5282 ns | slow Liberty | flow layout, extracted RC | met |
-| Worst hold slack at the slow corner with a 5 % derate | at least 0 ns | 0.8825 ns | slow Liberty | flow layout, extracted RC | met |
-| Worst setup slack at the fast corner with a 5 % derate | at least 0 ns | 9.3797 ns | fast Liberty | flow layout, extracted RC | met |
-| Worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.2683 ns | fast Liberty | flow layout, extracted RC | met |
-| Derate that the flow's timing applied, early and late | at least 5 % | 5 % | slow and fast Liberty | flow layout | met |
-| Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | placeholder, from runs/core.md | | extracted core alone | |
+| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | at least -5, at most 5 % | -2.6334 % | fast range_hi=0 vled=1.7 | extracted core | met |
+| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | at least -5, at most 5 % | -0.3005 % | fast range_hi=0 vled=1.7 | extracted core | met |
+| Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | at least -3, at most 3 % | -1.664 % | slow range_hi=0 sample 11 | schematic core, kit mismatch | met |
+| Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | at most 0.75 % | 0.63311 % | tt range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
+| Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | at most 5 mV | 1.091 mV | slow range_hi=1, sigma of 30 samples | schematic, kit mismatch | met |
+| Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | at most 0.35 % | 0.27994 % | slow range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
+| Reference chain (IREF) change over VDDA 3.0 to 3.6 V (schematic) | at most 0.3 % | 0.007128 % | slow range_hi=0 | schematic | met |
+| Reference chain (IREF) span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | at most 0.05 % | 0.012978 % | slow range_hi=0 | schematic | met |
+| Channel current over IREF, span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | at most 0.1 % | 0.080042 % | slow range_hi=0 | schematic | met |
+| Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 72.314 mV | slow range_hi=0 | schematic | met |
+| Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.053785 % | fast iref_ua=40 | extracted core alone | met |
 
-The verdict line of each configuration, the checks of signoff/core.toml (Magic and KLayout DRC, netgen LVS and core_ratio) and the planted faults that each configuration caught are placeholders here: no committed record holds them yet, and they are to be taken from runs/signoff.md and runs/core.md of a clean CI run. signoff/pending is empty.
+Both configurations ended SIGNOFF PASS. signoff/cleandot.toml met all 41 rows and caught its four planted faults, and signoff/core.toml passed Magic and KLayout DRC with no error, LVS, the LEF abstract, core_ratio and its planted layout fault (runs/signoff.md and runs/core.md). signoff/pending holds two items of the project's own, neither a row of these configurations: the core's resistance extraction, which Magic cannot run on this core (see Drawn core), and the 100-sample chain record, whose 0.752 % lies 0.002 % over the 0.75 % budget that chain_sigma holds at 30 samples.
 
 ## Getting started
 
@@ -144,7 +146,7 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 Bit 0 has two units, the pair left over beside the master, so its centroid lies half a unit pitch off the centre. Every group differs from the master's drop by at most 0.487 mV, and one channel's groups from each other by at most 0.340 mV, against 3 mV allowed, and the script stops with an error beyond that. At 0.04 to 0.07 % of current for each mV of Vds (slow corner), it puts the drain paths' effect on channel current over IREF at +0.008 to +0.015 % for channel 0 and -0.013 to -0.023 % for channel 1. The same run prints a VDDA drop of 0.162 mV from the entry to each channel's centroid at 2.5 mA and 0.163 mV to the master, 100.0 % of met4 over the gates of every matched group, and that the mirror band, both sides of the n-well ring and the VDDA entry form one net on metal and vias alone.
 
-The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
+The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). In the recorded CI run (runs/core.md, commit 2e1c759), after the VCP bias stack grew to 4.4 um, core_ratio lies from -0.050 to +0.054 %. The resistance check below ran on the layout and schematic of commit 9ddaa56, before that change. Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
 
 Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
@@ -159,7 +161,7 @@ cleandot/model.py models the channel current as the circuit makes it: the chip D
 | model_pixel, model against transistors over pixel codes 0 to 15 | at most 1 % | 0.160 % | doc/model_parameters.md (`make model`), and 0.1597 % in runs/signoff.md |
 | uniformity_192 (stretch), 192 modelled LEDs after pixel trim | at most 3 % | 1.62 % (16.90 % before trim) | runs/signoff.md, and before_pct in runs/signoff/figures.csv |
 
-The fit reads the extracted core at pixel codes 0 and 8, so those two codes of the comparison are not independent of the fit. The run times of the model bench and the uniformity record are placeholders, because no record holds them yet.
+The fit reads the extracted core at pixel codes 0 and 8, so those two codes of the comparison are not independent of the fit. The run times of the model bench and the uniformity record are not recorded.
 
 ## Trim
 
@@ -179,9 +181,9 @@ It prints `CHANNEL CODE` for every channel in channel order, then `nonuniformity
 
 ## Sequencer logic
 
-tests/rtl/seq_tb.sv runs rtl/seq.sv in Icarus against a cycle model written from the sequencer's description, with random words, shift enables, strobes (also while busy and on the edge that ends an exposure) and asynchronous resets at random times, from a fixed seed. It compares ON, DOUT and BUSY at every clock and every ON pulse by channel, start and length. tests/rtl/seq_reset_tb.sv powers the sequencer up with every register unknown, asserts RST_N, and counts the outputs that stay unknown. `make rtl` runs both through the rtl bench (its run time is a placeholder, because no record holds it yet).
+tests/rtl/seq_tb.sv runs rtl/seq.sv in Icarus against a cycle model written from the sequencer's description, with random words, shift enables, strobes (also while busy and on the edge that ends an exposure) and asynchronous resets at random times, from a fixed seed. It compares ON, DOUT and BUSY at every clock and every ON pulse by channel, start and length. tests/rtl/seq_reset_tb.sv powers the sequencer up with every register unknown, asserts RST_N, and counts the outputs that stay unknown. `make rtl` runs both through the rtl bench (its run time is not recorded).
 
-`make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (flow/config.mk, flow/seq.sdc) to a routed and finished layout, and then times the final layout at the slow and the fast Liberty corner, each in its own OpenROAD process with parasitics extracted, written and read back, and a 5 % derate early and late (flow/corner_timing.tcl). The flow repairs against both corners (CORNERS = slow fast). RST_N is bounded as an asynchronous input, with a 10 ns set_max_delay counted without clock latency and no hold check. The flow's wall and CPU time are placeholders, because no record holds them yet. The flow's own `make lvs` is not run, because as installed it stops in KLayout with a pin-count mismatch at the sky130_fd_sc_hd__conb_1 call inside the kit's spare-cell subcircuit in the generated CDL, before any comparison. The sequencer holds no conb_1, and no LVS of the flow's layout was run.
+`make flow` takes the sequencer through the stock OpenROAD flow for sky130hd (flow/config.mk, flow/seq.sdc) to a routed and finished layout, and then times the final layout at the slow and the fast Liberty corner, each in its own OpenROAD process with parasitics extracted, written and read back, and a 5 % derate early and late (flow/corner_timing.tcl). The flow repairs against both corners (CORNERS = slow fast). RST_N is bounded as an asynchronous input, with a 10 ns set_max_delay counted without clock latency and no hold check. The flow's wall and CPU time are not recorded. The flow's own `make lvs` is not run, because as installed it stops in KLayout with a pin-count mismatch at the sky130_fd_sc_hd__conb_1 call inside the kit's spare-cell subcircuit in the generated CDL, before any comparison. The sequencer holds no conb_1, and no LVS of the flow's layout was run.
 
 ## Runs outside CI
 
@@ -189,18 +191,18 @@ These make targets run longer sweeps and write their records under runs/, misses
 
 | Target | What it runs | Record | Worst figures in the last run |
 |---|---|---|---|
-| `make corners` | typ at tt, slow and fast | runs/corners.md | LED charge error -0.71 % (fast), supply current 0.214 mA (fast) |
-| `make mc` | typ at tt, nominal and 8 mismatch samples | runs/mc.md | LED charge error -0.35 % (sample 6), supply current 0.175 mA |
-| `make crossings` | untrimmed, refchain, trim, led, loop, startup and pulse at ss 85 C, ff 3.0 V 85 C, ss with VDDA 3.6 V and VDDL 1.62 V, ss with low resistors, ff with high resistors, ss with low resistors at 3.6 V and 0 C, and ff with high resistors at 3.0 V and 85 C, both ranges | runs/crossings.md | untrimmed +14.61 % (ss, low resistors) and -14.59 % (ff, high resistors), level-1 charge -4.09 % (ff 3.0 V 85 C, low range, LED source 1.7 V) |
-| `make crossings-line` | line at ss 85 C and at ss with VDDA 3.6 V and VDDL 1.62 V, both ranges | runs/crossings_line.md | level-1 charge -0.40 %, channel current -14.40 % (ss 85 C) |
+| `make corners` | typ at tt, slow and fast | runs/corners.md (commit 0ad9e2f, before the reference chain and cascodes were reworked) | LED charge error -0.71 % (fast), supply current 0.214 mA (fast) |
+| `make mc` | typ at tt, nominal and 8 mismatch samples | runs/mc.md (commit 0ad9e2f, before the reference chain and cascodes were reworked) | LED charge error -0.35 % (sample 6), supply current 0.175 mA |
+| `make crossings` | untrimmed, refchain, trim, led, loop, startup and pulse at ss 85 C, ff 3.0 V 85 C, ss with VDDA 3.6 V and VDDL 1.62 V, ss with low resistors, ff with high resistors, ss with low resistors at 3.6 V and 0 C, and ff with high resistors at 3.0 V and 85 C, both ranges | runs/crossings.md (commit 26a2732) | untrimmed +13.82 % (ss, low resistors, 3.6 V, 0 C) and -13.96 % (ff, high resistors, 3.0 V, 85 C, channels 2 to 7), level-1 charge -4.25 % (ff, high resistors, 3.0 V, 85 C, low range, LED source 1.7 V) |
+| `make crossings-line` | line at ss 85 C and at ss with VDDA 3.6 V and VDDL 1.62 V, both ranges | runs/crossings_line.md (commit 0ad9e2f, before the reference chain and cascodes were reworked) | level-1 charge -0.40 %, channel current -14.40 % (ss 85 C) |
 | `make pex` | signoff/core.toml, and the rows that hold the extracted core (untrimmed, trim, pixel, led) | build/signoff/ | |
 | `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
-| `make chain` | the reference chain, master and one channel at tt, 100 mismatch samples in both ranges | runs/chain.md | chain_sigma 0.741 % (low range) |
+| `make chain` | the reference chain, master and one channel at tt, 100 mismatch samples in both ranges | runs/chain.md (commit 26a2732) | chain_sigma 0.752 % (low range), over its 0.75 % budget and listed in signoff/pending |
 | `make signoff` | `signoff run signoff/cleandot.toml` whole, then its record | runs/signoff.md, runs/signoff/ | |
 | `make record` | no simulation: the records of the last `.ci/run` in this clone | runs/signoff.md, runs/signoff/, runs/core.md, runs/core/ | |
 | `make datasheet` | no simulation: the datasheet's tables and plots from runs/signoff/ and runs/model/ | doc/datasheet.md, doc/datasheet_*.png | |
 
-Every row that these runs judge held at the five crossings of runs/crossings.md and the two of runs/crossings_line.md. Other crossings of the ranges were not run for these records. The level-1 charge with the LED source at 1.7 V at ff, 3.0 V and 85 C (-4.09 % against the 5 % row) has the least margin. It is the case where all eight channels turn on together with the least headroom, and its waveforms were not analysed further here. In the line run of runs/signoff.md the level-1 error stays within 0.64 %. The line bench was not run at the other three crossings.
+Every row that runs/crossings.md judges held at all seven crossings, in both ranges, on the circuit of commit 26a2732. The untrimmed current spans -13.96 to +13.82 %, within the ±14.7 % that the design budgets. The level-1 charge with the LED source at 1.7 V at ff with high resistors, 3.0 V and 85 C in the low range (-4.25 % against the 5 % row) has the least margin. It is the case where all eight channels turn on together with the least headroom, and its waveforms were not analysed further here. runs/crossings_line.md, runs/corners.md and runs/mc.md were recorded at commit 0ad9e2f, before the reference chain, its PTAT resistor and the cascodes were reworked, and were not run again. The line bench was not run at the other five crossings.
 
 ## Continuous integration
 
@@ -210,10 +212,10 @@ CI keeps each configuration's output in build/ci/cleandot.log and build/ci/core.
 
 | Quantity | Last clean CI run |
 |---|---|
-| Wall time | placeholder, from runs/signoff.md |
-| CPU sum | placeholder, from runs/signoff.md |
-| Peak memory used on the machine | placeholder, from runs/signoff.md |
-| Simulations at once, whole driver | placeholder, from runs/signoff.md |
+| Wall time | 4,019 s (67.0 min) on 8 cores |
+| CPU sum | 16,201 s (270 CPU minutes) |
+| Peak memory used on the machine | 21.4 GB |
+| Simulations at once, whole driver | 5 |
 
 The table is filled from the "Continuous integration" table of runs/signoff.md once a clean CI run has been recorded. To record one, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
 

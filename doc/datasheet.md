@@ -55,32 +55,32 @@ The three sign-off corners are listed below.
 
 ## Electrical characteristics
 
-Every value in this section comes from the sign-off run `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes, finished 2026-12-24 23:01 UTC and recorded in runs/signoff.md.
+Every value in this section comes from the sign-off run `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759, finished 2026-12-25 06:13 UTC and recorded in runs/signoff.md.
 Min and Max are taken over every corner and condition of a row, and Typ over its runs at tt.
 Where a row has several runs at tt (both ranges, for example), Typ gives their least and greatest value.
 A row with "not run" under Typ is judged at other corners only.
 
 | Parameter | Min | Typ (tt) | Max | Limit | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Untrimmed channel current at mid codes, error from nominal (extracted core) | -14.21 | -2.387 to -2.244 | 14.11 | -15 to 15 | % | schematic |
-| Channel current after chip trim at 27 C, error from nominal over 3.0 to 3.6 V and 0 to 85 C (extracted core) | 0.474 | 0.474 to 0.6184 | 1.668 | -3 to 3 | % | schematic |
-| Chip DAC code 0 against code 8 (extracted core) | -22.2 | -22.2 to -22.18 | -22.18 | at most -15 | % | schematic |
-| Chip DAC code 15 against code 8 (extracted core) | 19.38 | 19.39 to 19.41 | 19.43 | at least 15 | % | schematic |
-| Smallest chip DAC step, in % of the code-8 current, so the steps are monotonic (extracted core) | 2.755 | 2.769 to 2.773 | 2.773 | at least 2 | % | schematic |
-| Largest chip DAC step, in % of the code-8 current (extracted core) | 2.774 | 2.774 to 2.775 | 2.794 | at most 3 | % | schematic |
-| Pixel DAC code 0 against code 8 (extracted core) | -12.71 | -12.7 to -12.68 | -12.66 | at most -10 | % | schematic |
-| Pixel DAC code 15 against code 8 (extracted core) | 11.04 | 11.07 to 11.09 | 11.1 | at least 10 | % | schematic |
-| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | 0.09608 | 0.09608 | 0.09608 | at most 1 | % | schematic |
-| Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | 0.2138 | 0.2153 to 0.264 | 0.2721 | at most 2 | % | schematic |
-| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | -0.638 | -0.3147 to -0.1997 | -0.0068 | -5 to 5 | % | schematic |
-| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | -0.638 | -0.3147 to -0.1997 | 0.0456 | -5 to 5 | % | schematic |
-| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | -14.34 | -2.492 to -2.331 | 14.15 | -15 to 15 | % | schematic |
-| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | -0.3337 | -0.3337 | -0.3337 | -5 to 5 | % | schematic |
-| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | 0.1734 | 0.1734 | 0.1734 | at most 0.4 | mA | schematic |
-| V-to-I loop phase margin (schematic) | 64.97 | 69.45 to 69.83 | 73.45 | at least 50 | deg | schematic |
-| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | 4.011 | 5.582 to 7.139 | 15.16 | at most 20 | us | schematic |
-| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | 0.1597 | 0.1597 | 0.1597 | at most 1 | % | schematic |
-| Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | 1.619 | 1.619 | 1.619 | at most 3 (stretch) | % | configured |
+| Untrimmed channel current at mid codes, error from nominal (extracted core) | -13.44 | -2.272 to -2.104 | 12.71 | -15 to 15 | % | schematic |
+| Channel current after chip trim at 27 C, error from nominal over 3.0 to 3.6 V and 0 to 85 C (extracted core) | -1.278 | 0.6012 to 0.6432 | 0.6432 | -3 to 3 | % | schematic |
+| Chip DAC code 0 against code 8 (extracted core) | -22.22 | -22.21 | -22.21 | at most -15 | % | schematic |
+| Chip DAC code 15 against code 8 (extracted core) | 19.41 | 19.43 | 19.46 | at least 15 | % | schematic |
+| Smallest chip DAC step, in % of the code-8 current, so the steps are monotonic (extracted core) | 2.758 | 2.775 to 2.776 | 2.776 | at least 2 | % | schematic |
+| Largest chip DAC step, in % of the code-8 current (extracted core) | 2.777 | 2.777 | 2.797 | at most 3 | % | schematic |
+| Pixel DAC code 0 against code 8 (extracted core) | -12.69 | -12.68 to -12.67 | -12.64 | at most -10 | % | schematic |
+| Pixel DAC code 15 against code 8 (extracted core) | 11.01 | 11.05 to 11.07 | 11.08 | at least 10 | % | schematic |
+| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | 0.105 | 0.105 | 0.105 | at most 1 | % | schematic |
+| Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | 0.0823 | 0.0837 to 0.1389 | 0.1389 | at most 2 | % | schematic |
+| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | -0.6258 | -0.3191 to -0.186 | 0.0759 | -5 to 5 | % | schematic |
+| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | -0.6258 | -0.3191 to -0.186 | 0.0759 | -5 to 5 | % | schematic |
+| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | -13.43 | -2.258 to -2.191 | 12.73 | -15 to 15 | % | schematic |
+| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | -0.2893 | -0.2893 | -0.2893 | -5 to 5 | % | schematic |
+| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | 0.1785 | 0.1785 | 0.1785 | at most 0.4 | mA | schematic |
+| V-to-I loop phase margin (schematic) | 64.11 | 68.78 to 69.13 | 72.65 | at least 50 | deg | schematic |
+| Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | 5.318 | 5.318 to 7.309 | 10.07 | at most 20 | us | schematic |
+| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | 0.1661 | 0.1661 | 0.1661 | at most 1 | % | schematic |
+| Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | 1.63 | 1.63 | 1.63 | at most 3 (stretch) | % | configured |
 | Sequencer RTL against its reference model in Icarus: pulses that differ | 0 | 0 | 0 | at most 0 |  | configured |
 | Sequencer RTL against its reference model in Icarus: pulses compared | 1.478e+04 | 1.478e+04 | 1.478e+04 | at least 1000 |  | configured |
 | Sequencer outputs that are unknown after reset in Icarus | 0 | 0 | 0 | at most 0 |  | configured |
@@ -90,18 +90,20 @@ A row with "not run" under Typ is judged at other corners only.
 | Worst setup slack at the fast corner with a 5 % derate | 9.38 | 9.38 | 9.38 | at least 0 | ns | configured |
 | Worst hold slack at the fast corner with a 5 % derate | 0.2683 | 0.2683 | 0.2683 | at least 0 | ns | configured |
 | Derate that the flow's timing applied, early and late | 5 | 5 | 5 | at least 5 | % | configured |
-| Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | 0.0587 | 0.0894 to 0.1279 | 0.1544 | at most 1.6 | % | schematic |
-| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | 0.06906 | 0.1093 to 0.2366 | 0.311 | at most 0.5 | % | schematic |
+| Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | 0.0539 | 0.0891 to 0.128 | 0.1614 | at most 1.6 | % | schematic |
+| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | 0.0692 | 0.1095 to 0.2366 | 0.3111 | at most 0.5 | % | schematic |
 | LED charge outside the pulse windows after the first strobe, worst channel, against a level-1 charge (transistors) | 0 | 0 | 0 | at most 1 | % | schematic |
 | LED charge outside the pulse windows after the first strobe in the sixteen-level run, worst channel, against a level-1 charge (transistors) | 0 | 0 | 0 | at most 1 | % | schematic |
-| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | -2.89 | -2.515 to 1.306 | 1.73 | -5 to 5 | % | schematic |
-| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | -0.301 | -0.2795 to 0.1568 | 0.2151 | -5 to 5 | % | schematic |
-| Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | -1.931 | not run | 1.51 | -3 to 3 | % | schematic |
-| Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | 0.5343 | 0.5343 to 0.7098 | 0.7098 | at most 0.75 | % | schematic |
-| Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | 1.001 | 1.001 | 1.001 | at most 5 | mV | schematic |
-| Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | 0.1575 | 0.1575 to 0.2298 | 0.2298 | at most 0.35 | % | schematic |
-| Reference chain (IREF) change over VDDA 3.0 to 3.6 V (schematic) | 0.08331 | 0.08331 to 0.08425 | 0.08925 | at most 0.3 | % | schematic |
-| Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | 85.27 | 96.05 to 104.6 | 120.8 | at least 50 | mV | schematic |
+| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | -2.633 | -2.309 to 1.151 | 1.565 | -5 to 5 | % | schematic |
+| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | -0.3005 | -0.271 to 0.1574 | 0.2073 | -5 to 5 | % | schematic |
+| Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | -1.664 | not run | 1.278 | -3 to 3 | % | schematic |
+| Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | 0.4623 | 0.4707 to 0.6331 | 0.6331 | at most 0.75 | % | schematic |
+| Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | 1.049 | 1.072 | 1.091 | at most 5 | mV | schematic |
+| Turnaround copy against its diode in the V-to-I converter (schematic mismatch) | 0.1486 | 0.1744 to 0.2531 | 0.2799 | at most 0.35 | % | schematic |
+| Reference chain (IREF) change over VDDA 3.0 to 3.6 V (schematic) | 0.004673 | 0.005972 to 0.006662 | 0.007128 | at most 0.3 | % | schematic |
+| Reference chain (IREF) span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | 0.008528 | 0.01094 to 0.01279 | 0.01298 | at most 0.05 | % | schematic |
+| Channel current over IREF, span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | 0.0675 | 0.0675 to 0.07234 | 0.08004 | at most 0.1 | % | schematic |
+| Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | 72.31 | 84.13 to 120.6 | 149.3 | at least 50 | mV | schematic |
 
 The Netlist column is what sign-off records for the run.
 It reads "schematic" whenever any block of that run was simulated from its schematic, even when the drawn core was simulated from its extraction.
@@ -111,19 +113,19 @@ The parameter's own name says which blocks were extracted, and "transistors" mea
 
 ![Current against LED voltage](datasheet_led.png)
 
-Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes).
+Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759).
 
 ### Current after chip trim
 
 ![Trimmed error over temperature](datasheet_trim.png)
 
-Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes).
+Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759).
 
 ### Charge against gray level
 
 ![Charge against gray level](datasheet_charge.png)
 
-LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 7 signoff/cleandot.toml` at commit c8a2363 with uncommitted changes). The model line comes from runs/model/parameters.json.
+LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759). The model line comes from runs/model/parameters.json.
 
 ## Trim procedure
 
@@ -205,9 +207,4 @@ Crossed conditions (for example ss at 85 C, or ss with low resistors) were run o
 No noise analysis was run.
 The sequencer's input setup and hold times are not characterised.
 
-The rows below are part of the sign-off configuration but have no value in the recorded run.
-
-| Row | Parameter | Limit |
-|---|---|---|
-| refchain_iref_span | Reference chain (IREF) span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | at most 0.05 % |
-| refchain_channel_span | Channel current over IREF, span over VDDA 3.0 to 3.6 V, against its 3.3 V value (schematic) | at most 0.1 % |
+Every row of the sign-off configuration has a value in the recorded run.

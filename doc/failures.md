@@ -101,5 +101,7 @@ On the drawn core the untrimmed mid-code current spanned 30.01 % between ss with
 | Strap estimate (channels 2 to 7 against 0 and 1) | -0.13 % | 0.13 % |
 | Measured, both crossings (extracted core) | +14.03 % and -14.04 % | 28.07 % |
 
+The terms above were measured before the PTAT core was enlarged to bring chain_sigma back under 0.75 %, which moved the window up by about 0.5 %. The chain was then lengthened from 173.4 to 174.6 um a piece to re-centre it. The record "CleanDot at the crossings" (runs/crossings.md, commit 26a2732) gives +13.817 % at ss with low resistors, 3.6 V and 0 C and -13.956 % at ff with high resistors, 3.0 V and 85 C (channels 2 to 7, high range), a window of 27.77 %, with 0.88 % and 0.74 % left to the ±14.7 % budget.
+
 ## PTAT core held at zero by its cascode bias
 The first bias for the PTAT core's PMOS cascodes was vtoi's own VCP. VCP is made from VNP, and VNP comes through the cascoded copy, so the three formed a loop that rested at zero current. Refchain's operating point found the running state, but the start-up bench stayed at 0.32 mA in the low range at tt after 40 us. The cascodes now take a bias diode of their own, fed from the NMOS cascode's bias branch, which conducts as soon as the start-up device pulls VPP down.
