@@ -66,7 +66,7 @@ The record was made by `make record` after `.ci/run` on a clean clone of commit 
 | Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 72.314 mV | slow range_hi=0 | schematic | met |
 | Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.053785 % | fast iref_ua=40 | extracted core alone | met |
 
-Both configurations ended SIGNOFF PASS. signoff/cleandot.toml met all 41 rows and caught its four planted faults, and signoff/core.toml passed Magic and KLayout DRC with no error, LVS, the LEF abstract, core_ratio and its planted layout fault (runs/signoff.md and runs/core.md). signoff/pending holds two items of the project's own, neither a row of these configurations: the core's resistance extraction, which Magic cannot run on this core (see Drawn core), and the 100-sample chain record, whose 0.752 % lies 0.002 % over the 0.75 % budget that chain_sigma holds at 30 samples.
+Both configurations ended SIGNOFF PASS. signoff/cleandot.toml met all 41 rows and caught its four planted faults, and signoff/core.toml passed Magic and KLayout DRC with no error, LVS, the LEF abstract, core_ratio and its planted layout fault (runs/signoff.md and runs/core.md). signoff/pending holds three items of the project's own, none a row of these configurations: the core's resistance extraction, which Magic cannot run on this core (see Drawn core), the 100-sample chain record, whose 0.752 % lies 0.002 % over the 0.75 % budget that chain_sigma holds at 30 samples, and CI's CPU time (see Continuous integration).
 
 ## Getting started
 
@@ -217,7 +217,7 @@ CI keeps each configuration's output in build/ci/cleandot.log and build/ci/core.
 | Peak memory used on the machine | 21.4 GB |
 | Simulations at once, whole driver | 5 |
 
-The table is filled from the "Continuous integration" table of runs/signoff.md once a clean CI run has been recorded. To record one, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
+The table is copied from the "Continuous integration" table of runs/signoff.md (commit 2e1c759). That run shared the machine with the crossing runs of runs/crossings.md, five further ngspice processes at the lowest scheduling priority, so its wall time and peak memory include their load. Its whole-driver runs took 665 to 741 s of ngspice CPU time each (line) and 776 s (typ), while two line runs at tt of the same commit, run afterwards with nothing else on the machine (`signoff sim signoff/cleandot.toml line --corner tt`), took 554 and 568 s. Scaled by that ratio, the CPU sum on a quiet machine is estimated at about 215 CPU minutes, over the 200 minutes that CI is budgeted, so the item stands in signoff/pending until a quiet run is recorded or the benches are made cheaper. A 2-core machine would need about 110 minutes, close to CI's 120-minute limit. To record one, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
 
 ```
 git clone REPOSITORY cleandot && cd cleandot && git checkout COMMIT
