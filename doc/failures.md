@@ -105,3 +105,12 @@ The terms above were measured before the PTAT core was enlarged to bring chain_s
 
 ## PTAT core held at zero by its cascode bias
 The first bias for the PTAT core's PMOS cascodes was vtoi's own VCP. VCP is made from VNP, and VNP comes through the cascoded copy, so the three formed a loop that rested at zero current. Refchain's operating point found the running state, but the start-up bench stayed at 0.32 mA in the low range at tt after 40 us. The cascodes now take a bias diode of their own, fed from the NMOS cascode's bias branch, which conducts as soon as the start-up device pulls VPP down.
+
+## Larger PTAT share raised the chain's random error
+With the PTAT share at 22 % on the diffusion resistor, chain_sigma rose from 0.710 to 0.818 % at tt in the low range, because the share carried more of the PTAT core's and the sinks' mismatch into IREF0. A larger copy and larger sinks slowed start-up to 19 to 25 us at slow, past the 20 us row. The PTAT core alone was enlarged at the same W/L (pair 40/20 um, each PMOS side three 12/20 um devices in series), which gave 0.635 % at 30 samples and 0.752 % at 100 (runs/attempts/chain_sigma-3.md, runs/chain.md). The 100-sample figure stays listed in signoff/pending.
+
+## Magic stopped in the resistance extraction
+Magic 8.3.629 stops with a segmentation fault in extresist when it reads back the core's met1 link between IREF and VGP (res_generic_m1), so sign-off's extraction with wire resistance gives no value. runs/rc/extract_rc.py cuts the link before the extraction and puts it back into the netlist, which gave core_ratio within -0.327 to +0.230 % with every wire's resistance (runs/rc.md).
+
+## CI shared the machine with the crossing runs
+The recorded CI run at 2e1c759 ran beside the seven-crossing record at the lowest priority, and its whole-driver runs took 665 to 776 s of CPU each against 554 to 568 s on a quiet machine. Its wall time, CPU sum and peak memory are therefore higher than CI's own. Records meant for the CI table must be made with nothing else on the machine.
