@@ -7,16 +7,23 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 
 DECK = os.path.join(os.path.dirname(os.path.abspath(__file__)), "core_rc.sp")
 COMBINED = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
 
-# name, process, res and cap corner, vdd, temperature, as in signoff/core.toml
-CORNERS = [
-    ("tt", "tt", "typical", "typical", 3.3, 27),
-    ("slow", "ss", "high", "high", 3.0, 0),
-    ("fast", "ff", "low", "low", 3.6, 85),
-]
+CONFIG = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "signoff", "core.toml")
+
+
+def read_corners(path=CONFIG):
+    """Name, process, res and cap corner, vdd and temperature of each corner of the core's sign-off."""
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle)["corner"]
+    return [(corner["name"], corner["process"], corner.get("res", "typical"), corner.get("cap", "typical"),
+             corner["vdd"], corner["temp"]) for corner in corners]
+
+
+CORNERS = read_corners()
 IREF_UA = [40, 80]
 
 
