@@ -6,10 +6,10 @@ JOBS ?= 2
 CONFIG := signoff/cleandot.toml
 SIGNOFF_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
-GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice \
+GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice benches/fixture/led_source.spice \
 	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
 
-.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model chain crossings crossings-line corners mc clean
+.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model chain crossings crossings-line corners mc nodeset bench-cost clean
 
 all: netlists seq layout
 
@@ -74,6 +74,15 @@ MODEL_OUT := build/signoff/model
 model: venv layout
 	$(SIM) model --corner tt -j $(JOBS) --out $(MODEL_OUT); status=$$?; \
 	$(PYTHON) scripts/model_parameters.py $(MODEL_OUT)/spec/model/tt && exit $$status
+
+# Seeds of the benches' operating points: the running state at every corner, range, supply, temperature and the chip
+# codes that the trim and LED benches solve, from scratch. Rerun after a change to a cell or the layout.
+nodeset: venv layout
+	$(SIGNOFF_PATH) $(PYTHON) scripts/nodeset.py --jobs $(JOBS)
+
+# Every row's worst value in the last record against the record at the start of the bench rework
+bench-cost: venv
+	$(PYTHON) scripts/bench_cost.py
 
 # Runs outside CI, each recorded under runs/ even when a row misses
 chain: venv

@@ -4,6 +4,7 @@ import re
 
 from cleandot import NOMINAL_A
 from cleandot.spice import deck, environment, run
+from cleandot import cpu
 
 FIXTURES = ["benches/fixture/pins.spice"]
 IREF0_NOMINAL_A = {"high": 20e-6, "low": 10e-6}
@@ -69,4 +70,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main()

@@ -28,5 +28,6 @@ let err1 = 100*(ratio1/31.25 - 1)
 print i(viref) ratio0 ratio1 v(vgp) v(vcp)
 echo "ratio_err_pct = $&err0"
 echo "ratio_err_pct = $&err1"
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from cleandot.logic import ReportError, figures, route_violations, worst_slack
+from cleandot import cpu
 
 STAGES = ["synth", "floorplan", "place", "cts", "route", "finish"]
 CORNERS = ["slow", "fast"]
@@ -131,4 +132,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     sys.exit(main())

@@ -1,15 +1,21 @@
 """LED regulation bench: current against the LED source at the chip code that trims the corner."""
 
 from cleandot.measure import regulation_pct
-from cleandot.spice import chip_code, deck, environment, rows, run
+from cleandot import cpu
+from cleandot.spice import chip_code, code_lines, deck, environment, rows, run, seeds
 
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 PIXEL_CODES = (8, 15)
-LED_VOLTS = [round(1.2 + 0.05 * step, 3) for step in range(11)]
+LED_STEP = 0.05
+LED_VOLTS = [round(1.2 + LED_STEP * step, 3) for step in range(11)]
 MIDDLE_VOLTS = 1.45
 CHANNELS = (0, 1)
-FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benches/fixture/leds.spice", "benches/fixture/dc.spice"]
+FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benches/fixture/dc.spice"]
+TRIM_FIXTURES = FIXTURES + ["benches/fixture/leds.spice"]
+SWEEP_FIXTURES = FIXTURES + ["benches/fixture/led_source.spice"]
+CHIP_PINS = [f"ect{bit}" for bit in range(4)]
+PIXEL_PINS = [[f"ept{channel}_{bit}" for bit in range(4)] for channel in range(8)]
 
 
 def trim_control():
@@ -17,17 +23,18 @@ def trim_control():
 
 
 def sweep_control(code):
-    volts = " ".join(str(v) for v in LED_VOLTS)
+    """Chip code on the pins, then a .dc sweep of the one LED source at each pixel code, which continues point to point."""
+    lets = "".join(f"  let current{n} = i(vled{n})[index]\n" for n in CHANNELS)
     currents = " ".join(f"$&current{n}" for n in CHANNELS)
-    lets = "".join(f"  let current{n} = i(vled{n})\n" for n in CHANNELS)
-    text = f"alterparam ct = {code}\n"
+    text = code_lines(CHIP_PINS, code)
     for pixel in PIXEL_CODES:
-        text += f"""alterparam pt = {pixel}
-foreach source {volts}
-  alterparam vled = $source
-  reset
-  op
-{lets}  echo "sweep {pixel} $source {currents}"
+        text += "".join(code_lines(pins, pixel) for pins in PIXEL_PINS)
+        text += f"""dc vled {LED_VOLTS[0]} {LED_VOLTS[-1]} {LED_STEP}
+let index = 0
+while index < length(v(led))
+  let source = v(led)[index]
+{lets}  echo "sweep {pixel} $&source {currents}"
+  let index = index + 1
 end
 """
     return text
@@ -44,17 +51,21 @@ def main():
     range_name = "high" if env["range_hi"] else "low"
 
     # Trim on channel 0 at codes 8 and 8, 27 C and 3.3 V
-    output = run(env["folder"], "trim", deck(env, "current at codes 8 and 8", FIXTURES, "", trim_control(), temp=TRIM_TEMP, vdd=TRIM_VDD))
+    output = run(env["folder"], "trim", deck(env, "current at codes 8 and 8", TRIM_FIXTURES, seeds(env, TRIM_TEMP, TRIM_VDD), trim_control(),
+                      temp=TRIM_TEMP, vdd=TRIM_VDD),
+                 transient_op=False)
     measured = {int(n): current for n, current in rows(output, "trim")}
     code = chip_code(measured[0], range_name)
     print(f"trim: {measured[0] * 1e3:.5f} mA at codes 8 and 8 gives chip code {code}")
     print(f"chip_code = {code}")
 
     # Sweep the LED source at the corner's supply and temperature
-    output = run(env["folder"], "sweep", deck(env, "current against LED voltage", FIXTURES, "", sweep_control(code)))
+    output = run(env["folder"], "sweep", deck(env, "current against LED voltage", SWEEP_FIXTURES, seeds(env, ct=code), sweep_control(code)),
+                 transient_op=False)
     sweep = rows(output, "sweep")
-    if len(sweep) != len(PIXEL_CODES) * len(LED_VOLTS):
-        raise SystemExit(f"{len(sweep)} sweep points, expected {len(PIXEL_CODES) * len(LED_VOLTS)}")
+    expected = [(pixel, volts) for pixel in PIXEL_CODES for volts in LED_VOLTS]
+    if [(round(row[0]), round(row[1], 3)) for row in sweep] != expected:
+        raise SystemExit(f"sweep gave {[(row[0], row[1]) for row in sweep]}, expected {expected}")
 
     # Change over the sweep against the current at 1.45 V
     for pixel in PIXEL_CODES:
@@ -71,4 +82,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main()

@@ -5,6 +5,7 @@ CleanDot whole driver: level 16 on every channel, then level 1 on channel 0
 .include $ROOT/benches/fixture/pins.spice
 .include $ROOT/benches/fixture/leds.spice
 .include $ROOT/benches/stimulus_line.spice
+.include $ROOT/benches/fixture/nodeset_macro.spice
 
 * supplies and the macro
 Vvdda VDDA 0 {vdd}
@@ -16,17 +17,21 @@ Xdut VDDA 0 VDDL VBG RANGE CT0 CT1 CT2 CT3
 + OUT0 OUT1 OUT2 OUT3 OUT4 OUT5 OUT6 OUT7 cleandot
 
 * Keep trtol at 1: with ngspice's default of 7 and a 2 ns ceiling the transistor-level
-* counter skipped counts at some corners. KLU halves the run time.
+* counter skipped counts at some corners, and trtol=3 lost counts at tt. KLU halves the run time.
+* The truncation error, not the ceiling, sets the step at every clock edge, so the 10 ns ceiling
+* only thins the flat stretches between edges: at slow its charges lie within 0.074 % of a 1 ns
+* run, closer than those of a 2 ns ceiling (0.13 %).
 .options klu trtol=1
-.tran 0.1n {tstop} 0 2n
+.tran 0.1n {tstop} 0 10n
 
 .control
 set num_threads=1
-save time v(nominal) i(vvdda) i(vvddl) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vled6) i(vled7) v(xdut.xanalog.vgp) v(xdut.xanalog.vcp) v(BUSY)
+save time v(nominal) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vled6) i(vled7) v(xdut.xanalog.vgp) v(xdut.xanalog.vcp)
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata line.dat v(nominal) i(vvdda) i(vvddl) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vled6) i(vled7) v(xdut.xanalog.vgp) v(xdut.xanalog.vcp) v(BUSY)
+wrdata line.dat v(nominal) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vled6) i(vled7) v(xdut.xanalog.vgp) v(xdut.xanalog.vcp)
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

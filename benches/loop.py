@@ -3,6 +3,7 @@
 import re
 
 from cleandot.spice import deck, environment, run
+from cleandot import cpu
 
 FIXTURES = ["benches/fixture/pins.spice"]
 
@@ -65,4 +66,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main()

@@ -3,6 +3,7 @@ CleanDot channel-to-channel current sigma
 .include $ROOT/benches/fixture/pins.spice
 .include $ROOT/benches/fixture/leds.spice
 .include $ROOT/benches/fixture/dc.spice
+.include $ROOT/benches/fixture/nodeset.spice
 
 .control
 set num_threads=1
@@ -23,5 +24,6 @@ let average = mean(channel)
 let sigma = sqrt(mean((channel - average)^2)*8/7)
 let ch_sigma = 100*sigma/average/0.9650
 echo "ch_sigma_pct = $&ch_sigma"
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -3,10 +3,10 @@
 import csv
 import math
 
-from cleandot import model
+from cleandot import cpu, model
 from cleandot.exposure import LEAD_S, TAIL_S
 from cleandot.measure import integral, read_wrdata
-from cleandot.spice import deck, environment, rows, run
+from cleandot.spice import deck, environment, rows, run, seeds
 
 HEADROOM_V = 1.3
 SUPPLY_STEP_V = 0.3
@@ -108,7 +108,11 @@ set wr_vecnames
 wrdata edge_{range_hi}.dat i(vled)
 """
 
-SWEEP_PINS = DC_OPTIONS + """* supplies, reference and static pins, every pixel code set from the swept voltage on node code
+# The sweep starts from the running state at mid codes (cleandot.spice.seeds), so Newton's direct attempt stays on and
+# each code continues from the last; without the seeds every point would end in gmin stepping.
+SWEEP_PINS = """.options klu
+
+* supplies, reference and static pins, every pixel code set from the swept voltage on node code
 Vvdda VDDA 0 {vdd}
 Vvddl VDDL 0 {vddl}
 Vvbg vbg_s 0 1.23
@@ -225,7 +229,8 @@ def fit_channel(env, irefs):
 def sweep(env):
     """Transistor currents of every channel at pixel codes 0 to 15, all channels alike."""
     fixtures = ["cells/cleandot_analog.spice", "benches/fixture/leds.spice"]
-    output = run(env["folder"], "sweep", deck(env, "pixel code sweep of every channel", fixtures, sweep_body(env), sweep_control()))
+    body = sweep_body(env) + seeds(dict(env, range_hi=SWEEP_RANGE))
+    output = run(env["folder"], "sweep", deck(env, "pixel code sweep of every channel", fixtures, body, sweep_control()), transient_op=False)
     table = rows(output, "sweep")
     if [round(row[0]) for row in table] != list(CODES) or any(len(row) != 1 + len(CHANNELS) for row in table):
         raise SystemExit(f"sweep gave codes {[row[0] for row in table]}")
@@ -278,4 +283,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main()

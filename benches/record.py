@@ -20,6 +20,10 @@ CI_RUN_NAMES = ("commit", "tree", "started", "cores", "jobs", "wall_s", "cpu_use
 CI_CONFIG_HEADER = ["config", "command", "log", "status"]
 MEMORY_HEADER = ["time_s", "total_kb", "available_kb"]
 
+# CPU seconds that every bench run prints once: a deck from its ngspice log, a command bench of itself and its children
+CPU_FIGURE = "cpu_s"
+ALLOTMENTS = Path(__file__).with_name("cpu_allotments.toml")
+
 
 def git(*args, cwd=None):
     result = subprocess.run(["git", *args], capture_output=True, text=True, cwd=cwd)
@@ -218,6 +222,88 @@ def read_ci(folder, root):
     return run, memory, configurations
 
 
+# CPU by bench
+
+def cpu_runs(figures, where):
+    """CPU seconds of each (bench, run) from its one cpu_s figure; a run that printed none or several stops the record."""
+    found = {}
+    for bench, run, figure, value in figures:
+        found.setdefault((bench, run), [])
+        if figure == CPU_FIGURE:
+            found[(bench, run)].append(float(value))
+    wrong = [f"{bench}/{run} ({len(values)})" for (bench, run), values in found.items() if len(values) != 1]
+    if wrong:
+        shown = ", ".join(wrong[:5]) + (f" and {len(wrong) - 5} more" if len(wrong) > 5 else "")
+        raise SystemExit(f"{where}: runs that did not print {CPU_FIGURE} exactly once: {shown}")
+    return {key: values[0] for key, values in found.items()}
+
+
+def cpu_by_bench(figures, where):
+    """Runs and CPU seconds of each bench."""
+    totals = {}
+    for (bench, _), seconds in cpu_runs(figures, where).items():
+        runs, total = totals.get(bench, (0, 0.0))
+        totals[bench] = (runs + 1, total + seconds)
+    return totals
+
+
+def fault_cpu(folder):
+    """Runs and CPU seconds of every fault's reruns, and the runs that printed no CPU figure (a fault may stop a run)."""
+    runs, seconds, silent = 0, 0.0, 0
+    for spec in sorted(Path(folder).glob("faults/*/run/spec")):
+        for run in sorted(path for bench in spec.iterdir() if bench.is_dir() for path in bench.iterdir() if path.is_dir()):
+            values = [float(value) for log in FIGURE_LOGS if (run / log).is_file()
+                      for figure, value in read_log(run / log) if figure == CPU_FIGURE]
+            runs += 1
+            if len(values) == 1:
+                seconds += values[0]
+            else:
+                silent += 1
+    return runs, seconds, silent
+
+
+def read_allotments(path=ALLOTMENTS):
+    """CPU seconds allotted to each bench and to the rest of one CI run."""
+    with open(path, "rb") as handle:
+        allotments = tomllib.load(handle).get("allotment")
+    if not isinstance(allotments, dict) or not allotments:
+        raise SystemExit(f"{path}: no [allotment] table")
+    for name, seconds in allotments.items():
+        if not isinstance(seconds, (int, float)) or seconds <= 0:
+            raise SystemExit(f"{path}: allotment of {name} is {seconds!r}, not a positive number of seconds")
+    return allotments
+
+
+def cpu_lines(run, configurations, allotments):
+    """Table of CPU seconds by bench against each allotment, with the faults and CI's other work."""
+    lines = ["| Bench | Configuration | Runs | CPU s | Allotment s | |", "|---|---|---|---|---|---|"]
+    measured = 0.0
+    left = dict(allotments)
+
+    def row(name, where, runs, seconds):
+        allotted = left.pop(name, None)
+        state = "" if allotted is None else ("within" if seconds <= allotted else "over")
+        lines.append(f"| {name} | {where} | {runs} | {seconds:,.0f} | {'' if allotted is None else f'{allotted:,.0f}'} | {state} |")
+
+    for entry in configurations:
+        figures = read_figures(entry["folder"] / "spec")
+        for bench, (runs, seconds) in sorted(cpu_by_bench(figures, entry["config"]).items(), key=lambda item: -item[1][1]):
+            row(bench, entry["config"], runs, seconds)
+            measured += seconds
+    for entry in configurations:
+        runs, seconds, silent = fault_cpu(entry["folder"])
+        if runs:
+            row(f"faults of {entry['name']}", entry["config"] + (f", {silent} runs printed no CPU" if silent else ""), runs, seconds)
+            measured += seconds
+    other = run["cpu_s"] - measured
+    row("other", "build, tests, datasheet, layout checks, extraction and sign-off itself", "", other)
+    for name, allotted in left.items():
+        lines.append(f"| {name} | not run | | | {allotted:,.0f} | held for later benches |")
+    total = sum(allotments.values())
+    lines.append(f"| all | | | {run['cpu_s']:,.0f} | {total:,.0f} | {'within' if run['cpu_s'] <= total else 'over'} |")
+    return lines
+
+
 def cell(text):
     return " ".join(str(text).split()).replace("|", r"\|")
 
@@ -380,6 +466,12 @@ def record_ci(args):
                 ["## Continuous integration", "",
                  f"`.ci/run` at commit {head} on a clean tree, measured by CI itself and written to {ci_folder.as_posix()}/.", "",
                  *ci_lines(run, memory), ""],
+                ["## CPU by bench", "",
+                 f"Every bench run prints its CPU seconds as {CPU_FIGURE}: a deck for its ngspice process (benches/cpu.sh), "
+                 f"a command bench for itself and the simulators it waited for. The allotments are in "
+                 f"benches/{ALLOTMENTS.name}. The faults rerun their rows in copies of the project, and "
+                 f"'other' is CI's CPU sum less every bench run.", "",
+                 *cpu_lines(run, configurations, read_allotments()), ""],
             ]
         write_record(title, entry["folder"], target, entry["command"], note, head, extra,
                      ci_folder / "memory.csv" if is_main else None)

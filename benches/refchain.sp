@@ -58,5 +58,6 @@ let channel_span = 100*(vecmax(ratio) - vecmin(ratio))/ratio[2]
 echo "iref_span_pct = $&iref_span"
 echo "channel_span_pct = $&channel_span"
 echo "vds_margin_mv = $&worst"
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

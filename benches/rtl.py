@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from cleandot.logic import FIGURE, ReportError, counts
+from cleandot import cpu
 
 RTL = ["rtl/seq.sv"]
 BENCHES = {
@@ -63,4 +64,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     sys.exit(main())

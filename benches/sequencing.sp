@@ -32,8 +32,9 @@ save time v(nominal) i(vled0) i(vled1) i(vled2) i(vled3) i(vled4) i(vled5) i(vle
 foreach order 1 0
   alterparam vdda_first = $order
   reset
-  * every node from zero, 100 ns ceiling while nothing is clocked
-  tran 20n 140u 0 100n uic
+  * every node from zero. Nothing is clocked, so the truncation error sets the step on the ramps
+  * and at reset, and the 1 us ceiling only thins the flat stretches between them.
+  tran 20n 140u 0 1u uic
   rusage time
 
   * worst forward LED charge of one channel, against its level-1 charge
@@ -82,5 +83,6 @@ foreach order 1 0
   echo "vdda first $order: largest forward charge $&worst C"
   echo "q_pre_pct = $&q_pre"
 end
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

@@ -2,7 +2,7 @@
 
 import sys
 
-from cleandot import NOMINAL_A
+from cleandot import NOMINAL_A, cpu
 from cleandot.measure import read_raw, settle_time, target_errors
 from cleandot.spice import deck, environment, rows, run
 
@@ -83,4 +83,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main()

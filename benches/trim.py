@@ -4,53 +4,46 @@ import sys
 
 from cleandot import NOMINAL_A
 from cleandot.measure import dac_figures, error_pct, signed_worst
-from cleandot.spice import chip_code, deck, environment, rows, run
+from cleandot import cpu
+from cleandot.spice import chip_code, code_lines, deck, environment, rows, run, seeds
 
 TRIM_TEMP = 27
 TRIM_VDD = 3.3
 HOLD_VDD = (3.0, 3.3, 3.6)
 HOLD_TEMP = (0, 27, 85)
+CODES = range(16)
 FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benches/fixture/leds.spice", "benches/fixture/dc.spice"]
+CHIP_PINS = [f"ect{bit}" for bit in range(4)]
 
-# The mismatch row runs the core from its schematic cells and skips the code sweep, which no sample row reads,
-# because sixty trims on the extracted core would cost CI over two CPU hours.
+# The mismatch row runs the core from its schematic cells and sweeps code 8 alone, which is all its trim reads,
+# because sixty trims on the extracted core would cost CI far more than the row's samples need.
 SCHEMATIC_CORE = ["cells/cleandot_core.spice"]
+MISMATCH_CODES = range(8, 9)
+
+# Read each point's temperature back from the simulator
+TEMPERATURE = "Btemp temp_c 0 V = temper\n"
 
 
-def sweep_control():
-    return """let code = 0
-while code < 16
-  alterparam ct = $&code
-  reset
-  op
-  let first = i(vled0)
-  let second = i(vled1)
-  echo "code $&code $&first $&second"
-  let code = code + 1
-end
-"""
+def point_control(code):
+    """The chip code on the pins' gains, then one operating point with the supply and temperature it was solved at."""
+    return code_lines(CHIP_PINS, code) + (f"op\nlet supply = v(vdda)\nlet temp = v(temp_c)\nlet first = i(vled0)\n"
+                                          f"let second = i(vled1)\necho \"point {code} $&supply $&temp $&first $&second\"\n")
 
 
-def hold_control(code):
-    supplies = " ".join(str(v) for v in HOLD_VDD)
-    return f"""alterparam ct = {code}
-foreach supply {supplies}
-  alterparam vdd = $supply
-  reset
-  op
-  let first = i(vled0)
-  let second = i(vled1)
-  echo "hold $supply $&first $&second"
-end
-"""
-
-
-def mid_control():
-    return """op
-let first = i(vled0)
-let second = i(vled1)
-echo "code 8 $&first $&second"
-"""
+def solve(env, fixtures, name, title, code, temp, vdd):
+    # Each point is a deck of its own, seeded with the running state at its chip code, supply and temperature. From
+    # any other state, even one chip code away, Newton fails on the extracted core and ngspice falls back on gmin
+    # stepping, which costs ten times as long. A .dc sweep of this netlist falls back in the same way, and the
+    # fallback can land in a second, starved DC solution.
+    body = seeds(env, temp, vdd, ct=code) + TEMPERATURE
+    output = run(env["folder"], name, deck(env, title, fixtures, body, point_control(code), temp=temp, vdd=vdd), transient_op=False)
+    points = rows(output, "point")
+    if len(points) != 1:
+        raise SystemExit(f"{name}: {len(points)} operating points, expected one")
+    solved_code, supply, solved_temp, first, second = points[0]
+    if round(solved_code) != code or abs(supply - vdd) > 1e-6 or abs(solved_temp - temp) > 1e-6:
+        raise SystemExit(f"{name}: solved at chip code {solved_code}, {supply} V and {solved_temp} C")
+    return first, second
 
 
 def figure_name(channel, supply, temp):
@@ -68,42 +61,51 @@ def main(argv):
     range_name = "high" if env["range_hi"] else "low"
     nominal = NOMINAL_A[range_name]
 
-    # Measure codes 8 and 8 alone for a mismatch sample
-    if mismatch:
-        output = run(env["folder"], "mid", deck(env, "codes 8 and 8", fixtures, "", mid_control(), temp=TRIM_TEMP, vdd=TRIM_VDD))
-        measured = rows(output, "code")[0][1]
-
     # Sweep the chip code at the trim condition
-    else:
-        output = run(env["folder"], "sweep", deck(env, "chip code sweep", fixtures, "", sweep_control(), temp=TRIM_TEMP, vdd=TRIM_VDD))
-        sweep = sorted(rows(output, "code"))
-        if [int(code) for code, *_ in sweep] != list(range(16)):
-            raise SystemExit(f"sweep gave codes {[code for code, *_ in sweep]}")
+    codes = MISMATCH_CODES if mismatch else CODES
+    sweep = {}
+    for code in codes:
+        sweep[code] = solve(env, fixtures, f"code{code}", f"chip code {code}", code, TRIM_TEMP, TRIM_VDD)
+    if sorted(sweep) != list(codes):
+        raise SystemExit(f"sweep gave codes {sorted(sweep)}, expected {list(codes)}")
+    if not mismatch:
         for channel in (0, 1):
-            currents = [row[1 + channel] for row in sweep]
-            for key, value in dac_figures(currents).items():
+            for key, value in dac_figures([sweep[code][channel] for code in CODES]).items():
                 print(f"{key} = {value:.4f}")
-        measured = sweep[8][1]
 
     # Trim on channel 0 at codes 8 and 8
+    measured = sweep[8][0]
     code = chip_code(measured, range_name)
     print(f"trim: {measured * 1e3:.5f} mA at code 8 gives chip code {code}")
     print(f"chip_code = {code}")
 
-    # Hold the code over supply and temperature
+    # Hold the code over supply and temperature; the sweep has already solved the trim condition
+    held = {}
+    for temp in HOLD_TEMP:
+        for index, supply in enumerate(HOLD_VDD):
+            if code in sweep and (supply, temp) == (TRIM_VDD, TRIM_TEMP):
+                held[index, temp] = sweep[code]
+                continue
+            name = f"hold_{supply:.1f}v_{temp}c".replace(".", "v", 1)
+            held[index, temp] = solve(env, fixtures, name, f"chip code {code} at {supply} V and {temp} C", code, temp, supply)
+
+    # Trimmed error at every held supply and temperature
     errors = []
     for temp in HOLD_TEMP:
-        output = run(env["folder"], f"hold_{temp}", deck(env, f"trimmed code at {temp} C", fixtures, "", hold_control(code), temp=temp, vdd=TRIM_VDD))
-        for supply, first, second in rows(output, "hold"):
+        for index, supply in enumerate(HOLD_VDD):
+            if (index, temp) not in held:
+                raise SystemExit(f"no held point at {supply} V and {temp} C")
+            first, second = held[index, temp]
             print(f"hold {supply:.1f} V {temp:3d} C: {first * 1e3:.5f} mA, {second * 1e3:.5f} mA")
-            held = [error_pct(first, nominal), error_pct(second, nominal)]
-            for channel, error in enumerate(held):
+            trimmed = [error_pct(first, nominal), error_pct(second, nominal)]
+            for channel, error in enumerate(trimmed):
                 print(f"{figure_name(channel, supply, temp)} = {error:.4f}")
-            errors += held
-    if len(errors) != 2 * len(HOLD_VDD) * len(HOLD_TEMP):
-        raise SystemExit(f"{len(errors)} trimmed currents, expected {2 * len(HOLD_VDD) * len(HOLD_TEMP)}")
+            errors += trimmed
+    if len(held) != len(HOLD_VDD) * len(HOLD_TEMP):
+        raise SystemExit(f"{len(held)} held points, expected {len(HOLD_VDD) * len(HOLD_TEMP)}")
     print(f"err_pct = {signed_worst(errors):.4f}")
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main(sys.argv[1:])

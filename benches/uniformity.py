@@ -5,6 +5,7 @@ import numpy as np
 from cleandot import NOMINAL_A, model
 from cleandot import trim
 from cleandot.trim import chip_code, pixel_codes
+from cleandot import cpu
 
 LEDS = 192
 CHANNELS = 8
@@ -84,4 +85,5 @@ def main():
 
 
 if __name__ == "__main__":
+    cpu.report_at_exit()
     main()

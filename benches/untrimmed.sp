@@ -3,6 +3,7 @@ CleanDot untrimmed channel current at mid codes
 .include $ROOT/benches/fixture/pins.spice
 .include $ROOT/benches/fixture/leds.spice
 .include $ROOT/benches/fixture/dc.spice
+.include $ROOT/benches/fixture/nodeset.spice
 
 .control
 set num_threads=1
@@ -14,5 +15,6 @@ foreach channel 0 1 2 3 4 5 6 7
   let err = 100*(i(vled$channel)/v(nominal) - 1)
   echo "err_pct = $&err"
 end
+shell sh $ROOT/benches/cpu.sh
 .endc
 .end

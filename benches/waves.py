@@ -6,7 +6,6 @@ import sys
 from cleandot import stimulus
 from cleandot.exposure import excursion, figures, supply_overhead
 from cleandot.measure import read_wrdata
-from cleandot.spice import analysis_seconds
 
 
 def main(name):
@@ -32,9 +31,6 @@ def main(name):
     result["vcp_step_mv"] = 1e3 * excursion(data["time"], data["v(xdut.xanalog.vcp)"], edge)
     if name == "typ":
         result["iq_ma"] = 1e3 * supply_overhead(data, schedule, 1, 3, 8)
-
-    # ngspice's analysis time of this single-thread run
-    result["cpu_s"] = analysis_seconds(os.path.join(folder, "run.log"))
     for key, value in result.items():
         print(f"{key} = {value:.4f}")
 

@@ -66,6 +66,16 @@ def pulse_errors(time, currents, dc, pulses):
     return result
 
 
+def spread_over_sources(errors, level):
+    """Each channel's error at one level, largest minus smallest over the LED sources, in % points.
+
+    errors holds pulse_errors' result for each LED source.
+    """
+    if len(errors) < 2:
+        raise ValueError(f"level {level} ran at {len(errors)} LED source")
+    return [max(values) - min(values) for values in zip(*(by_level[level] for by_level in errors.values()))]
+
+
 def dc_currents(time, currents, schedule):
     """Each channel's LED current averaged over the last third of its longest pulse."""
     result = []

@@ -1,5 +1,6 @@
 """Runs of ngspice for the command benches, on the models and cells that sign-off hands over."""
 
+import json
 import os
 import re
 import subprocess
@@ -9,6 +10,14 @@ from pathlib import Path
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|simulation interrupted|timestep too small|singular matrix"
                    r"|non-existent node|is not available", re.IGNORECASE | re.MULTILINE)
+
+
+# Every DC method failed and ngspice settles a transient instead, which can leave latches metastable
+TRANSIENT_OP = "Transient op started"
+
+
+# Running states of the analog top level written by scripts/nodeset.py
+SEED_GRID = Path(__file__).resolve().parent.parent / "benches" / "fixture" / "nodeset_grid.json"
 
 
 class SimulationError(RuntimeError):
@@ -67,6 +76,29 @@ def deck(env, title, fixtures, body, control, temp=None, vdd=None):
             + ".control\nset num_threads=1\n" + control + ".endc\n.end\n")
 
 
+def seeds(env, temp=None, vdd=None, ct=8, prefix="xdut."):
+    """.nodeset lines of the running state at the run's corner and range and the deck's supply, temperature and chip code.
+
+    Off the grid (a crossing, say) there are none, and the operating point solves from scratch through gmin stepping.
+    """
+    temp = env["temp"] if temp is None else temp
+    vdd = env["vdd"] if vdd is None else vdd
+    grid = json.loads(SEED_GRID.read_text())
+    for state in grid["states"]:
+        if (state["corner"] == env["corner"] and state["range_hi"] == env.get("range_hi")
+                and abs(state["vdd"] - vdd) < 1e-6 and abs(state["temp"] - temp) < 1e-6 and state["ct"] == ct):
+            names = [name if re.fullmatch(r"out\d", name) else prefix + name[len("xdut."):] for name in grid["nodes"]]
+            return "".join(f".nodeset v({name})={volts:.9g}\n" for name, volts in zip(names, state["volts"]))
+    print(f"no seeds at {env['corner']}, range_hi={env.get('range_hi')}, {vdd} V, {temp} C, chip code {ct}: "
+          f"the operating point solves from scratch")
+    return ""
+
+
+def code_lines(sources, code):
+    """Control lines that set a code on the static pins, as the gains of their E sources named from the lowest bit."""
+    return "".join(f"alter @{source}[gain] = {(code >> bit) & 1}\n" for bit, source in enumerate(sources))
+
+
 def chip_code(measured, range_name):
     """Chip trim code that python -m cleandot.trim chip gives for a current measured at codes 8 and 8."""
     answer = subprocess.run([sys.executable, "-m", "cleandot.trim", "chip", "--measured", repr(measured), "--range", range_name],
@@ -79,8 +111,9 @@ def chip_code(measured, range_name):
     return int(lines[0])
 
 
-def run(folder, name, text, timeout=1800):
-    """Write and run one deck in the bench folder and return its log; any error raises."""
+def run(folder, name, text, timeout=1800, transient_op=True):
+    """Write and run one deck in the bench folder and return its log; any error raises, and so does ngspice's
+    transient operating point where transient_op is False."""
     folder = Path(folder)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / f"{name}.sp"
@@ -95,6 +128,8 @@ def run(folder, name, text, timeout=1800):
     found = ERROR.search(output)
     if found:
         raise SimulationError(f"{deck}: {found.group(0).strip()!r}, see {log}")
+    if not transient_op and TRANSIENT_OP in output:
+        raise SimulationError(f"{deck}: every DC method failed and ngspice fell back on a transient, see {log}")
     return output
 
 
@@ -107,12 +142,3 @@ def rows(output, tag):
     if not result:
         raise SimulationError(f"no '{tag}' lines in the output")
     return result
-
-
-def analysis_seconds(log_path):
-    """ngspice's last reported analysis time in a log."""
-    with open(log_path) as handle:
-        found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", handle.read())
-    if not found:
-        raise SimulationError(f"{log_path}: no analysis time reported")
-    return float(found[-1])

@@ -59,9 +59,16 @@ LINE = plan("line", [[16] * 8, [1, 2, 5, 8, 11, 13, 15, 3]])
 TYP = plan("typ", [[n + 1 for n in range(8)], [n + 9 for n in range(8)]])
 SCHEDULES = {"line": LINE, "typ": TYP}
 
-# Pulse bench: every ON driven together from the bench, level 1 and then level 16
+# Pulse bench: every ON of two copies of the analog top level driven together from the bench, level 1
+# and then level 16, one copy at each end of the LED source
 PULSES = [(200e-9, 1), (600e-9, 16)]
 PULSE_STOP_S = 2500e-9
+LED_SOURCES_V = (1.2, 1.7)
+SIDES = ("a", "b")
+
+# LED load of benches/fixture/leds.spice, repeated for the second copy
+PAD_F = 5e-12
+LED_OHM = 200
 
 
 def _pwl(points, vddl):
@@ -118,8 +125,13 @@ def spice(schedule):
     return "\n".join(lines) + "\n"
 
 
+def side_pins(side, name):
+    """Name of one copy's ON or OUT pin: the first copy keeps the names of a single-copy bench."""
+    return name if side == SIDES[0] else f"{name[:-1]}{side.upper()}{name[-1]}"
+
+
 def pulse_spice(pulses=PULSES, stop=PULSE_STOP_S):
-    """Source of the pulse bench that drives every ON through its own 50 ohm, high for the operating point."""
+    """ON drive of the pulse bench, high for the operating point, and the LED loads of both copies."""
     changes = []
     ready = EDGE_S
     for start, level in pulses:
@@ -133,11 +145,22 @@ def pulse_spice(pulses=PULSES, stop=PULSE_STOP_S):
         raise ValueError(f"pulses {pulses} run past {stop}")
     points = _levels_to_points(changes, stop)
     lines = [
-        "* ON drive of the pulse bench, written by python -m cleandot.stimulus from cleandot/stimulus.py",
+        "* ON drive and LED loads of the pulse bench, written by python -m cleandot.stimulus from cleandot/stimulus.py",
         f".param tstop={stop * 1e9:.1f}n",
         f"Von on_s 0 dc {{vddl}} {_pwl(points, 'vddl')}",
     ]
-    lines += [f"Ron{n} on_s ON{n} {SOURCE_OHM}" for n in range(8)]
+    for side in SIDES:
+        lines += [f"Ron_{side}{n} on_s {side_pins(side, f'ON{n}')} {SOURCE_OHM}" for n in range(8)]
+
+    # The first copy's LED source is {vled} and the second's the other end, so a row that sets vled swaps them
+    first, second = LED_SOURCES_V
+    lines += [f".param vled={first:g}", f"Vled_{SIDES[0]} led_{SIDES[0]} 0 {{vled}}",
+              f"Vled_{SIDES[1]} led_{SIDES[1]} 0 {{{first + second:g}-vled}}"]
+    for side in SIDES:
+        for n in range(8):
+            out = side_pins(side, f"OUT{n}")
+            lines += [f"Cpad_{side}{n} {out} 0 {PAD_F * 1e12:g}p", f"Rled_{side}{n} {out} l{side}{n} {LED_OHM}",
+                      f"Vled_{side}{n} l{side}{n} led_{side} 0"]
     return "\n".join(lines) + "\n"
 
 

@@ -229,3 +229,28 @@ The drawn core and the whole specification were reviewed once more after the cor
      - Degrades margin
      - That case is kept in the crossing record.
      - ``pulse`` at the crossing ff, 3.0 V, 85 C with high resistors, recorded in runs/crossings.md
+
+Review of CI's cost
+-------------------
+
+The repaired core and reference chain were reviewed once more, with a clean CI run on a quiet machine (223 CPU minutes), the line run and the DC decks profiled, and the level-1 edge probed. Its findings on CI's cost are below. W2 to W7, on the level-1 edge, belong to work that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - CI took 223 CPU minutes, about 115 of CI's 120 minutes on a 2-core machine, before the power-save benches are added. Every top-level operating point from scratch went through gmin stepping (about 8 s with the extracted core), and the DC benches started every point afresh.
+     - Blocks landing on a small machine
+     - Each operating point is seeded with the running state at its corner, range, supply, temperature and chip code (``make nodeset``), so it converges directly. The transient benches' step ceilings are raised where the truncation error, not the ceiling, sets the step at every edge, and the pulse bench holds both LED sources in one run. Every bench prints its CPU seconds and has an allotment, and the allotments sum to at most 150 CPU minutes.
+     - The CPU sum and the table of CPU by bench in runs/signoff.md, made by ``make record``; benches/cpu_allotments.toml, whose sum tests/test_record.py holds to 150 CPU minutes; every row's worst value before and after in runs/bench_cost.md
+   * - W8
+     - The DC levers alone reach only 5,019 of 13,365 CPU s. An ``op`` after ``alter`` may start afresh, and a .dc cannot sweep codes or eight LED sources together.
+     - Blocks the CI budget
+     - The LED bench sweeps one LED source behind eight 0 V ammeters by .dc. The chip and pixel codes are set on the pins' gains with alter, because codes decoded from one swept source fell into a false state whenever a point fell back on gmin stepping (doc/failures.md). The transient benches were profiled with ``rusage all`` and cut.
+     - runs/bench_cost.md; the LED, trim and pixel rows (``spec:led_regulation``, ``spec:trimmed``, ``spec:pixdac_span_low``) with their old figures

@@ -39,8 +39,17 @@ def leds():
     return lines
 
 
+def led_source():
+    """The same loads on one LED source, each channel read by a 0 V ammeter, so that a .dc sweep moves all eight."""
+    lines = ["* LED loads on one LED source: 200 ohm and a 0 V ammeter a channel, with estimated pad, ESD and bond load",
+             HEADER, ".param vled=1.45", "Vled led 0 {vled}"]
+    for n in range(CHANNELS):
+        lines += [f"Cpad{n} OUT{n} 0 5p", f"Rled{n} OUT{n} led{n} 200", f"Vled{n} led{n} led 0"]
+    return lines
+
+
 def main():
-    for name, lines in (("pins", pins()), ("leds", leds())):
+    for name, lines in (("pins", pins()), ("leds", leds()), ("led_source", led_source())):
         path = f"benches/fixture/{name}.spice"
         with open(path, "w") as handle:
             handle.write("\n".join(lines) + "\n")

@@ -3,7 +3,7 @@ import pytest
 
 from cleandot import CLOCK_S, stimulus
 from cleandot.exposure import (dc_currents, excursion, figures, gaps, off_charges, outside_charge, pulse_errors,
-                                supply_overhead)
+                                spread_over_sources, supply_overhead)
 from cleandot.measure import signed_worst
 
 STEP = 0.25e-9
@@ -186,3 +186,15 @@ def test_pulse_errors_reject_garbled_input():
         pulse_errors(time, waves_, [2.5e-3] * 8, [(200e-9, 1), (600e-9, 1)])
     with pytest.raises(ValueError):
         pulse_errors(time[:500], [w[:500] for w in waves_], [2.5e-3] * 8, stimulus.PULSES)
+
+
+def test_spread_over_both_led_sources():
+    time, waves_ = bench_pulses([2.5e-3] * 8, stimulus.PULSES)
+    short_time, short_waves = bench_pulses([2.5e-3] * 8, stimulus.PULSES, short=(3, 4e-9))
+    errors = {1.2: pulse_errors(time, waves_, [2.5e-3] * 8, stimulus.PULSES),
+              1.7: pulse_errors(short_time, short_waves, [2.5e-3] * 8, stimulus.PULSES)}
+    spread = spread_over_sources(errors, 1)
+    assert spread[3] == pytest.approx(4.0, abs=0.3)
+    assert max(spread[:3] + spread[4:]) < 0.01
+    with pytest.raises(ValueError):
+        spread_over_sources({1.2: errors[1.2]}, 1)

@@ -64,9 +64,11 @@ def test_every_printed_figure_is_read():
         ("led", "tt_range_hi_1_temp_0_vdd_3.0", "current_code15_1v70_ma", "2.77791"),
     ]
     assert ("typ", "tt", "charge_line1_ch0_level1_pc", "243.5120") in rows
-    assert [row for row in rows if row[0] == "untrimmed"] == [("untrimmed", "tt_range_hi_0", "err_pct", "-2.24439")] * 2
+    assert [row for row in rows if row[0] == "untrimmed"] == [("untrimmed", "tt_range_hi_0", "err_pct", "-2.24439")] * 2 + [
+        ("untrimmed", "tt_range_hi_0", "cpu_s", "9.81")]
+    assert ("typ", "tt", "cpu_s", "590.24") in rows
     assert not [row for row in rows if row[2] == "stack"]
-    assert len(rows) == 7 + 2 + 4
+    assert len(rows) == 8 + 3 + 4
 
 
 def test_figure_without_a_number_fails(run):
@@ -85,6 +87,7 @@ def test_traceback_line_fails(run):
 
 def test_run_folder_without_figures_fails(run):
     (run / "spec" / "typ" / "tt" / "post.log").unlink()
+    (run / "spec" / "typ" / "tt" / "run.log").unlink()
     with pytest.raises(SystemExit, match="no line 'name = number'"):
         record.read_figures(run / "spec")
 
@@ -152,6 +155,13 @@ def test_ci_record_known_answer(repository):
             "(0.4 GB at the first sample, 4 samples 5 s apart, 25.3 GB installed) |") in text
     assert "| Simulations at once, whole driver | 6 |" in text
     assert (repository / "runs" / "signoff" / "memory.csv").read_bytes() == (CI_CASE / "ci" / "memory.csv").read_bytes()
+
+    # CPU by bench: both stand-in configurations hold the same three runs
+    assert "| typ | signoff/cleandot.toml | 1 | 590 |" in text
+    assert "| led | signoff/core.toml | 1 | 41 |" in text
+    assert "| untrimmed | signoff/cleandot.toml | 1 | 10 |" in text
+    assert f"| other | build, tests, datasheet, layout checks, extraction and sign-off itself |  | {10028 - 2 * (590.24 + 41.37 + 9.81):,.0f} |" in text
+    assert "| power_save | not run |" in text
 
     core = (repository / "runs" / "core.md").read_text()
     assert core.startswith("# Case: signoff/core.toml\n")
@@ -226,6 +236,19 @@ def test_report_without_faults_fails(repository):
     report.write_text(report.read_text().replace('"faults"', '"other"'))
     with pytest.raises(SystemExit, match="no faults check"):
         record_ci()
+
+
+def test_ci_record_needs_a_cpu_figure_from_every_run(repository):
+    log = repository / "build" / "signoff" / "core" / "spec" / "led" / "tt_range_hi_1_temp_0_vdd_3.0" / "command.log"
+    log.write_text(log.read_text().replace("cpu_s = 41.37", ""))
+    with pytest.raises(SystemExit, match=r"signoff/core.toml: runs that did not print cpu_s exactly once: led/tt_range_hi_1_temp_0_vdd_3.0 \(0\)"):
+        record_ci()
+
+
+def test_allotments_fit_the_ci_budget():
+    allotments = record.read_allotments()
+    assert sum(allotments.values()) <= 150 * 60
+    assert {"line", "pulse", "trim", "trim_mismatch", "other", "power_save"} <= set(allotments)
 
 
 def test_ci_record_needs_its_configuration(repository):

@@ -3,7 +3,7 @@ import subprocess
 import pytest
 
 from cleandot import spice
-from cleandot.spice import SimulationError, analysis_seconds, chip_code, header, range_flag, rows
+from cleandot.spice import SimulationError, chip_code, code_lines, header, range_flag, rows
 
 
 def test_header_sets_temperature_and_supply(tmp_path):
@@ -46,15 +46,6 @@ def test_chip_code_rejects_a_garbled_answer(monkeypatch, stdout):
         chip_code(2.5e-3, "high")
 
 
-def test_analysis_seconds_takes_the_last_report(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("Total analysis time (seconds) = 1.5\nmore\nTotal analysis time (seconds) = 312.25\n")
-    assert analysis_seconds(log) == 312.25
-    log.write_text("no report\n")
-    with pytest.raises(SimulationError):
-        analysis_seconds(log)
-
-
 def test_range_flag_reads_integers_and_floats():
     assert [range_flag(text) for text in ("0", "1", "0.0", "1.0")] == [0, 1, 0, 1]
     for text in ("0.5", "2", "high"):
@@ -72,3 +63,18 @@ def test_run_fails_on_a_missing_node(tmp_path, monkeypatch, log):
     monkeypatch.setattr(spice.subprocess, "run", fake)
     with pytest.raises(SimulationError):
         spice.run(tmp_path, "probe", "probe\n.end\n")
+
+
+def test_code_lines_set_each_bit_from_the_lowest():
+    assert code_lines(["ect0", "ect1", "ect2", "ect3"], 13) == (
+        "alter @ect0[gain] = 1\nalter @ect1[gain] = 0\nalter @ect2[gain] = 1\nalter @ect3[gain] = 1\n")
+
+
+def test_run_can_refuse_a_transient_operating_point(tmp_path, monkeypatch):
+    def fake(command, cwd, stdout, stderr, timeout):
+        stdout.write("Warning: source stepping failed\nNote: Transient op started\ncode 0 1e-3\n")
+        return subprocess.CompletedProcess(command, 0)
+    monkeypatch.setattr(spice.subprocess, "run", fake)
+    assert "code 0" in spice.run(tmp_path, "probe", "probe\n.end\n")
+    with pytest.raises(SimulationError):
+        spice.run(tmp_path, "probe", "probe\n.end\n", transient_op=False)

@@ -54,8 +54,17 @@ def test_bad_levels_raise():
 
 def test_pulse_drive_is_high_for_each_level():
     text = stimulus.pulse_spice()
-    assert "dc {vddl}" in text and text.count("Ron") == 8
+    assert "dc {vddl}" in text and text.count("Ron_") == 16
     assert "199.500n 0 200.500n {1*vddl} 299.500n {1*vddl} 300.500n 0" in text
+
+
+def test_each_copy_has_its_own_pins_and_led_source():
+    text = stimulus.pulse_spice()
+    assert ".param vled=1.2\nVled_a led_a 0 {vled}\nVled_b led_b 0 {2.9-vled}\n" in text
+    for n in range(8):
+        assert f"Ron_a{n} on_s ON{n} 50\n" in text and f"Ron_b{n} on_s ONB{n} 50\n" in text
+        assert f"Rled_a{n} OUT{n} la{n} 200\nVled_a{n} la{n} led_a 0\n" in text
+        assert f"Rled_b{n} OUTB{n} lb{n} 200\nVled_b{n} lb{n} led_b 0\n" in text
 
 
 @pytest.mark.parametrize("pulses", [[(200e-9, 0)], [(200e-9, 17)], [(200e-9, 16), (600e-9, 1)], [(2.4e-6, 16)]])

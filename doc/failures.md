@@ -114,3 +114,17 @@ Magic 8.3.629 stops with a segmentation fault in extresist when it reads back th
 
 ## CI shared the machine with the crossing runs
 The recorded CI run at 2e1c759 ran beside the seven-crossing record at the lowest priority, and its whole-driver runs took 665 to 776 s of CPU each against 554 to 568 s on a quiet machine. Its wall time, CPU sum and peak memory are therefore higher than CI's own. Records meant for the CI table must be made with nothing else on the machine.
+
+## Every top-level operating point ended in gmin stepping
+Every operating point of the analog top level solved from scratch went through dynamic gmin stepping, which failed, and then true gmin stepping, in 2,100 to 2,700 iterations: 7 to 12 s of analysis with the extracted core and 1.2 to 2.4 s with the core's schematic. No node floats and no matrix is singular, although the DC fixture's comment said so. From 0 V the reference chain's self-biased loops stall Newton: the op-amp with its bias, the V-to-I loop through the turnaround, the PTAT cell with its start-up and the mirror with its start-up pull-downs each fail alone. Dynamic gmin stepping then stops near 1e-8 S, where a half-started PTAT branch exists only under that much leakage. The running state is unique, and a keeper small enough to leave the currents within 1e-4 cannot be drawn in the kit, so the cells stay as they are. Classic gmin stepping (gminsteps above 1) and source stepping with ngspice's transient fallback gave currents 1.4 % and 3.5 % off, so neither may be used.
+
+On the extracted core Newton also fails from any state but the running state itself. One chip code away (2.8 % of current) it did not converge in 1,000 iterations, where the schematic core took 99. The benches therefore seed each operating point with the running state at its own corner, range, supply, temperature and chip code. `make nodeset` solves those states from scratch (benches/nodeset.sp) and writes them to benches/fixture/nodeset_grid.json for the command benches and to three seed files for the plain decks. A seeded point converges in 9 to 10 iterations, 0.4 to 0.6 s. Each trim point is therefore a deck of its own. A seed that no longer fits only brings gmin stepping back. The start-up bench still solves its target from the intended state. noopiter left the DC fixture, because it also sent every seeded point and every .dc point straight to gmin stepping.
+
+## .dc sweeps fell back on gmin stepping and could land in a false state
+With noopiter set, every .dc point after the first went to gmin stepping, and the fallback starts from the failed Newton iterate. In a .dc sweep of one LED source (tt, 3.0 V, 0 C, high range) it reported success in a starved state near 0.29 mA against 2.43 mA, and codes decoded from one swept source by behavioural pins gave a chip DAC span of +22 % in place of -22 %. Where the seeds fit, the LED bench's .dc sweep of one source behind eight 0 V ammeters converges point to point without gmin stepping and gives the old currents, so the LED bench keeps it. The trim and pixel benches set their codes on the pins' gains with alter, and the command benches refuse ngspice's transient fallback. Whether the start-up circuits rule the starved state out is not shown by any bench, and it stands in signoff/pending.
+
+## Enabling bypass moved the line run's currents
+`.options bypass=1` took the line run at tt from 500 to 399 s, but the channels' DC currents read 3.53 mA in place of 2.45 mA, so the option is not used. Gear integration took the same run to 706 s, with more rejected points.
+
+## A level-1 pulse follows the break before it
+The first pulse bench that held both LED sources ran one copy of the analog top level and stepped its LED source between two lines. Its 1.7 V level-1 charge read -2.79 % and -1.58 % in the two orders, against -2.31 % from a settled dump state, because the charge depends on a break 200 to 300 ns earlier. The bench now holds two copies, one at each LED source, each from its settled dump state.
