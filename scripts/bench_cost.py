@@ -14,15 +14,6 @@ NOTES = Path("runs/bench_cost_notes.toml")
 OUT = Path("runs/bench_cost.md")
 TOLERANCE = 0.05
 
-# CPU by bench in the review's clean CI run at 1367f24 (seconds from each run folder's first file to its last, one
-# thread a run), as the plan's Bench cost table gives it; no record of that run holds a table by bench.
-BEFORE_CPU = {
-    "line": (6, 3213), "trim_mismatch": (60, 1483), "trim": (6, 1423), "sequencing": (6, 1291), "led": (6, 1256),
-    "pulse": (12, 1251), "pixel": (6, 857), "typ": (1, 612),
-}
-BEFORE_CPU_REST = 1170
-BEFORE_CI_CPU = 13365
-
 
 def git_show(commit, path):
     result = subprocess.run(["git", "show", f"{commit}:{path}"], capture_output=True, text=True)
