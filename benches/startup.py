@@ -4,7 +4,7 @@ import sys
 
 from cleandot import NOMINAL_A, cpu
 from cleandot.measure import read_raw, settle_time, target_errors
-from cleandot.spice import deck, environment, rows, run
+from cleandot.spice import deck, environment, rows, run, seeds
 
 RAMP_S = 10e-6
 STOP_S = 40e-6
@@ -17,7 +17,8 @@ FIXTURES = ["cells/cleandot_analog.spice", "benches/fixture/pins.spice", "benche
 
 # Intended state of the reference chain, the same at every corner within about 50 mV: the loop
 # holds SENSE at VBG, and the diodes of the op-amp bias and the PTAT sinks each carry current.
-# Never seed from the ramp's end, because a stuck state is a DC solution too.
+# Off the seed grid these nodes alone seed the target. Never seed from the ramp's end, because a
+# stuck state is a DC solution too.
 INTENDED = {
     "xdut.xvtoi.sense": 1.23,
     "xdut.xvtoi.vnp": 1.2,
@@ -36,8 +37,8 @@ Eon on_s 0 VDDL 0 1
 
 def operating_point(env):
     """Channel currents of the DC operating point solved from the intended state."""
-    nodeset = "".join(f".nodeset v({node})={value}\n" for node, value in INTENDED.items())
-    body = STEADY.format(vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT + nodeset
+    nodeset = seeds(env) or "".join(f".nodeset v({node})={value}\n" for node, value in INTENDED.items())
+    body = STEADY.format(vdd=env["vdd"], vddl=env["vddl"]) + CIRCUIT + nodeset + ".options klu\n"
     # print the seeded nodes too, so a node that no longer exists stops the run
     control = "op\n" + "".join(f"print v({node})\n" for node in INTENDED)
     control += "".join(f"let current = i(vled{n})\necho \"point {n} $&current\"\n" for n in CHANNELS)

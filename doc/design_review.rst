@@ -52,7 +52,7 @@ Rows named ``spec:ROW`` are rows of ``signoff/cleandot.toml`` and its locked lim
    * - R8
      - A start-up measured against the run's own final value reads a stuck cell as settled.
      - Blocks start-up from failing
-     - ``startup`` measures against the DC operating point of the same netlist, solved from the intended state (T3), and prints no value when the channel never comes within 1 %.
+     - ``startup`` measures against the DC operating point of the same netlist, solved from the running state's seeds, or off their grid from the intended state (T3), and prints no value when the channel never comes within 1 %.
      - ``spec:startup``, and the fault ``ptat_startup_removed`` must fail it
    * - R9
      - VDDA up while VDDL is absent leaves the level shifters in a random state.

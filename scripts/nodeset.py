@@ -159,14 +159,18 @@ def main(argv=None):
             measured = currents[corner, range_hi, TRIM_VDD, TRIM_TEMP, MID_CODE]
             trimmed[corner, range_hi] = chip_code(measured, "high" if range_hi else "low")
             print(f"{corner} range_hi={range_hi}: {measured * 1e3:.5f} mA at mid codes, chip code {trimmed[corner, range_hi]}")
+    # Hold the codes either side of it too, which the trim bench's mismatch samples reach
     for corner in CORNERS:
         codes = {trimmed[corner, range_hi] for range_hi in RANGES}
         if len(codes) != 1:
             raise SystemExit(f"{corner}: the ranges trim to codes {sorted(codes)}, which one grid cannot hold")
+        code = codes.pop()
+        held = [c for c in (code - 1, code, code + 1) if c in CODES and c != MID_CODE]
         folder = out / f"trimmed_{corner}"
-        if not args.no_run:
-            simulate(folder, [corner], args.jobs, range_hi=RANGES, vdd=SUPPLIES, temp=TEMPS, ct=sorted(codes))
-        states.update(read_runs(folder)[0])
+        if held and not args.no_run:
+            simulate(folder, [corner], args.jobs, range_hi=RANGES, vdd=SUPPLIES, temp=TEMPS, ct=held)
+        if held:
+            states.update(read_runs(folder)[0])
 
     # Every chip code at the trim condition: the trim bench's code sweep
     if not args.no_run:

@@ -18,7 +18,7 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 Every figure below is copied from the table of the sign-off record in runs/signoff.md, which keeps every value and printed figure of the run in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same record.
 
-The record was made by `make record` after `.ci/run` on a clean clone of commit 2e1c759 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
+The record was made by `make record` after `.ci/run` on a clean clone of commit 772f425 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -30,16 +30,16 @@ The record was made by `make record` after `.ci/run` on a clean clone of commit 
 | Largest chip DAC step, in % of the code-8 current (extracted core) | at most 3 % | 2.7967 % | slow range_hi=0 | extracted core | met |
 | Pixel DAC code 0 against code 8 (extracted core) | at most -10 % | -12.638 % | slow range_hi=0 | extracted core | met |
 | Pixel DAC code 15 against code 8 (extracted core) | at least 10 % | 11.015 % | slow range_hi=0 | extracted core | met |
-| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 % | 0.10504 % | tt range_hi=1, mean of 30 samples | extracted core, kit mismatch on every device | met |
+| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 % | 0.10505 % | tt range_hi=1, mean of 30 samples | extracted core, kit mismatch on every device | met |
 | Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | at most 2 % | 0.1389 % | tt range_hi=1 temp=85 vdd=3.0 | extracted core | met |
-| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.6258 % | fast range_hi=0 | extracted core | met |
-| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.6258 % | fast range_hi=0 | extracted core | met |
+| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 % | -0.6288 % | fast range_hi=0 | extracted core | met |
+| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.6288 % | fast range_hi=0 | extracted core | met |
 | Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | at least -15, at most 15 % | -13.434 % | slow range_hi=1 | extracted core | met |
-| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.2893 % | tt | extracted core | met |
-| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1785 mA | tt | extracted core | met |
+| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 % | -0.3048 % | tt | extracted core | met |
+| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 mA | 0.1783 mA | tt | extracted core | met |
 | V-to-I loop phase margin (schematic) | at least 50 deg | 64.109 deg | fast range_hi=0 | schematic | met |
 | Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 us | 10.067 us | fast range_hi=0 | extracted core | met |
-| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 % | 0.1661 % | tt | model fitted from block runs, against the analog top level with the extracted core | met |
+| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 % | 0.1614 % | tt | model fitted from block runs, against the analog top level with the extracted core | met |
 | Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | at most 3 % | 1.6298 % | tt | model, nominal parameters | met (stretch) |
 | Sequencer RTL against its reference model in Icarus: pulses that differ | at most 0 | 0 | tt | RTL | met |
 | Sequencer RTL against its reference model in Icarus: pulses compared | at least 1000 | 14776 | tt | RTL | met |
@@ -51,11 +51,11 @@ The record was made by `make record` after `.ci/run` on a clean clone of commit 
 | Worst hold slack at the fast corner with a 5 % derate | at least 0 ns | 0.2683 ns | tt | flow layout, extracted RC | met |
 | Derate that the flow's timing applied, early and late | at least 5 % | 5 % | tt | flow layout | met |
 | Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 % | 0.1614 % | slow range_hi=1 | extracted core | met |
-| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 % | 0.31106 % | slow range_hi=0 | extracted core | met |
+| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 % | 0.31081 % | slow range_hi=0 | extracted core | met |
 | LED charge outside the pulse windows after the first strobe, worst channel, against a level-1 charge (transistors) | at most 1 % | 0 % | tt range_hi=0 | extracted core | met |
 | LED charge outside the pulse windows after the first strobe in the sixteen-level run, worst channel, against a level-1 charge (transistors) | at most 1 % | 0 % | tt | extracted core | met |
-| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | at least -5, at most 5 % | -2.6334 % | fast range_hi=0 vled=1.7 | extracted core | met |
-| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | at least -5, at most 5 % | -0.3005 % | fast range_hi=0 vled=1.7 | extracted core | met |
+| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | at least -5, at most 5 % | -2.6617 % | fast range_hi=0 | extracted core | met |
+| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | at least -5, at most 5 % | -0.303 % | fast range_hi=0 | extracted core | met |
 | Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | at least -3, at most 3 % | -1.664 % | slow range_hi=0 sample 11 | schematic core, kit mismatch | met |
 | Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | at most 0.75 % | 0.63311 % | tt range_hi=0, sigma of 30 samples | schematic, kit mismatch | met |
 | Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | at most 5 mV | 1.091 mV | slow range_hi=1, sigma of 30 samples | schematic, kit mismatch | met |
@@ -66,7 +66,7 @@ The record was made by `make record` after `.ci/run` on a clean clone of commit 
 | Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 72.314 mV | slow range_hi=0 | schematic | met |
 | Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.053785 % | fast iref_ua=40 | extracted core alone | met |
 
-Both configurations ended SIGNOFF PASS. signoff/cleandot.toml met all 41 rows and caught its four planted faults, and signoff/core.toml passed Magic and KLayout DRC with no error, LVS, the LEF abstract, core_ratio and its planted layout fault (runs/signoff.md and runs/core.md). signoff/pending holds three items of the project's own, none a row of these configurations: the core's resistance extraction, which Magic cannot run on this core (see Drawn core), the 100-sample chain record, whose 0.752 % lies 0.002 % over the 0.75 % budget that chain_sigma holds at 30 samples, and CI's CPU time (see Continuous integration).
+Both configurations ended SIGNOFF PASS. signoff/cleandot.toml met all 41 rows and caught its four planted faults, and signoff/core.toml passed Magic and KLayout DRC with no error, LVS, the LEF abstract, core_ratio and its planted layout fault (runs/signoff.md and runs/core.md). signoff/pending holds four items of the project's own, none a row of these configurations: the core's resistance extraction, which Magic cannot run on this core (see Drawn core), the 100-sample chain record, whose 0.752 % lies 0.002 % over the 0.75 % budget that chain_sigma holds at 30 samples, CI's wall time (see Continuous integration), and a starved DC state that a .dc sweep reported once and that no bench has yet ruled out (doc/failures.md).
 
 ## Getting started
 
@@ -121,7 +121,7 @@ Every source unit is a 5 V PMOS of W = 30 um and L = 2.5 um carrying 20 uA (10 u
 
 The benches are in benches/. Plain ngspice decks hold the DC and transient runs, and the Python commands (trim.py, led.py, startup.py, loop.py, chain.py) build their decks from the netlists that sign-off hands them. waves.py and pulse_charge.py read the transient runs' waveforms. The measurements they use are in the cleandot package, with tests in tests/.
 
-Newton's method does not converge on the analog top level from zero, nor, with the extracted core, from any state but the running state itself, so every operating point of a bench starts from seeds of the running state. `make nodeset` solves that state from scratch at each corner, range, supply and temperature of the benches and at the chip codes that the trim and LED benches solve, and writes it to benches/fixture/nodeset_grid.json for the command benches and to benches/fixture/nodeset*.spice for the plain decks. Rerun it after a change to a cell or to the layout: a seed that no longer fits costs time (gmin stepping), not accuracy. The start-up bench alone solves its target from a few nodes of the intended state, so that a stuck state cannot pass. doc/failures.md says why.
+Newton's method does not converge on the analog top level from zero, nor, with the extracted core, from any state but the running state itself, so every operating point of a bench starts from seeds of the running state. `make nodeset` solves that state from scratch at each corner, range, supply and temperature of the benches and at the chip codes that the trim and LED benches solve, and writes it to benches/fixture/nodeset_grid.json for the command benches and to benches/fixture/nodeset*.spice for the plain decks. Rerun it after a change to a cell or to the layout: a seed that no longer fits costs time (gmin stepping), not accuracy. The start-up bench seeds its target the same way, or off the grid from a few nodes of the intended state, checks it against the nominal current, and ramps every node from zero, so that a stuck state cannot pass. doc/failures.md says why.
 The design review and its covering runs are in doc/design_review.rst, and the failures met on the way in doc/failures.md.
 
 ## Drawn core
@@ -148,7 +148,7 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 Bit 0 has two units, the pair left over beside the master, so its centroid lies half a unit pitch off the centre. Every group differs from the master's drop by at most 0.487 mV, and one channel's groups from each other by at most 0.340 mV, against 3 mV allowed, and the script stops with an error beyond that. At 0.04 to 0.07 % of current for each mV of Vds (slow corner), it puts the drain paths' effect on channel current over IREF at +0.008 to +0.015 % for channel 0 and -0.013 to -0.023 % for channel 1. The same run prints a VDDA drop of 0.162 mV from the entry to each channel's centroid at 2.5 mA and 0.163 mV to the master, 100.0 % of met4 over the gates of every matched group, and that the mirror band, both sides of the n-well ring and the VDDA entry form one net on metal and vias alone.
 
-The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). In the recorded CI run (runs/core.md, commit 2e1c759), after the VCP bias stack grew to 4.4 um, core_ratio lies from -0.050 to +0.054 %. The resistance check below ran on the layout and schematic of commit 9ddaa56, before that change. Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
+The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). In the recorded CI run (runs/core.md, commit 772f425), after the VCP bias stack grew to 4.4 um, core_ratio lies from -0.050 to +0.054 %. The resistance check below ran on the layout and schematic of commit 9ddaa56, before that change. Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
 
 Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
@@ -216,12 +216,42 @@ CI keeps each configuration's output in build/ci/cleandot.log and build/ci/core.
 
 | Quantity | Last clean CI run |
 |---|---|
-| Wall time | 4,019 s (67.0 min) on 8 cores |
-| CPU sum | 16,201 s (270 CPU minutes) |
-| Peak memory used on the machine | 21.4 GB |
-| Simulations at once, whole driver | 5 |
+| Wall time | 1,520 s (25.3 min) on 8 cores |
+| CPU sum | 7,530 s (125 CPU minutes) |
+| Peak memory used on the machine | 19.3 GB |
+| Simulations at once, whole driver | 6 |
 
-The table is copied from the "Continuous integration" table of runs/signoff.md (commit 2e1c759). That run shared the machine with the crossing runs of runs/crossings.md, five further ngspice processes at the lowest scheduling priority, so its wall time and peak memory include their load. Its whole-driver runs took 665 to 741 s of ngspice CPU time each (line) and 776 s (typ), while two line runs at tt of the same commit, run afterwards with nothing else on the machine (`signoff sim signoff/cleandot.toml line --corner tt`), took 554 and 568 s. Scaled by that ratio, the CPU sum on a quiet machine is estimated at about 215 CPU minutes, over the 200 minutes that CI is budgeted, so the item stands in signoff/pending until a quiet run is recorded or the benches are made cheaper. A 2-core machine would need about 110 minutes, close to CI's 120-minute limit. To record one, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
+The table is copied from the "Continuous integration" table of runs/signoff.md, the record of a clean-clone `.ci/run` at commit 772f425 with nothing else on the machine. The CPU sum is within the 150 CPU minutes that CI is budgeted and near the 120-minute goal; on a 2-core machine it is about 63 minutes. The wall time is 20 s over the 25 minutes that CI is budgeted on 8 cores, so that item stands in signoff/pending until a run within it is recorded. Of that run's 1,520 s, 317 s came after every row was judged, while the removed-PTAT fault reran its six start-up runs one after another. The start-up bench has since seeded its target from the running state, which took its CPU at tt from 40 to 27 s a run with the same settle times.
+
+Every bench has a CPU allotment in benches/cpu_allotments.toml, and tests/test_record.py holds their sum to 150 CPU minutes. power_save is held for the wake and standby benches and the line bench's sleep half, which must fit in it. `make record` writes the CPU by bench into runs/signoff.md from each run folder's cpu_s (a deck's ngspice process, or a command bench with the simulators it waited for). The measured column below is that table of the run at 772f425, whose own allotment column held the allotments of that commit; trim_mismatch's allotment counts on the seeds of the chip codes either side of the trimmed one, which the next `make nodeset` adds (its samples at chip code 14 took 31 s, against 16 s at the seeded code 13).
+
+| Bench | Runs | CPU s, run of 772f425 | Allotment s |
+|---|---|---|---|
+| line | 6 | 2,501 | 2,650 |
+| trim_mismatch | 60 | 1,238 | 1,000 |
+| sequencing | 6 | 758 | 800 |
+| trim | 6 | 578 | 610 |
+| typ | 1 | 467 | 500 |
+| startup | 6 | 261 | 200 |
+| pulse | 6 | 217 | 300 |
+| chain | 180 | 182 | 200 |
+| led | 6 | 125 | 140 |
+| mismatch | 30 | 114 | 125 |
+| flow | 1 | 95 | 120 |
+| pixel | 6 | 77 | 85 |
+| model | 1 | 71 | 80 |
+| untrimmed | 6 | 31 | 35 |
+| refchain | 6 | 17 | 20 |
+| loop | 6 | 7 | 10 |
+| rtl | 1 | 2 | 5 |
+| uniformity | 1 | 0 | 5 |
+| core | 6 | 19 | 25 |
+| faults of cleandot | 14 | 482 | 600 |
+| other |  | 288 | 330 |
+| power_save |  |  | 1,160 |
+| all | | 7,530 | 9,000 |
+
+To record a run, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
 
 ```
 git clone REPOSITORY cleandot && cd cleandot && git checkout COMMIT

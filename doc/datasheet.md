@@ -55,7 +55,7 @@ The three sign-off corners are listed below.
 
 ## Electrical characteristics
 
-Every value in this section comes from the sign-off run `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759, finished 2026-12-25 06:13 UTC and recorded in runs/signoff.md.
+Every value in this section comes from the sign-off run `signoff run -j 6 signoff/cleandot.toml` at commit 772f425, finished 2026-12-25 13:25 UTC and recorded in runs/signoff.md.
 Min and Max are taken over every corner and condition of a row, and Typ over its runs at tt.
 Where a row has several runs at tt (both ranges, for example), Typ gives their least and greatest value.
 A row with "not run" under Typ is judged at other corners only.
@@ -72,14 +72,14 @@ A row with "not run" under Typ is judged at other corners only.
 | Pixel DAC code 15 against code 8 (extracted core) | 11.01 | 11.05 to 11.07 | 11.08 | at least 10 | % | schematic |
 | Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | 0.105 | 0.105 | 0.105 | at most 1 | % | schematic |
 | Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | 0.0823 | 0.0837 to 0.1389 | 0.1389 | at most 2 | % | schematic |
-| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | -0.6258 | -0.3191 to -0.186 | 0.0759 | -5 to 5 | % | schematic |
-| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | -0.6258 | -0.3191 to -0.186 | 0.0759 | -5 to 5 | % | schematic |
-| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | -13.43 | -2.258 to -2.191 | 12.73 | -15 to 15 | % | schematic |
-| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | -0.2893 | -0.2893 | -0.2893 | -5 to 5 | % | schematic |
-| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | 0.1785 | 0.1785 | 0.1785 | at most 0.4 | mA | schematic |
+| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | -0.6288 | -0.3203 to -0.1885 | 0.0555 | -5 to 5 | % | schematic |
+| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | -0.6288 | -0.3203 to -0.1885 | 0.0555 | -5 to 5 | % | schematic |
+| Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | -13.43 | -2.258 to -2.192 | 12.73 | -15 to 15 | % | schematic |
+| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | -0.3048 | -0.3048 | -0.3048 | -5 to 5 | % | schematic |
+| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | 0.1783 | 0.1783 | 0.1783 | at most 0.4 | mA | schematic |
 | V-to-I loop phase margin (schematic) | 64.11 | 68.78 to 69.13 | 72.65 | at least 50 | deg | schematic |
 | Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | 5.318 | 5.318 to 7.309 | 10.07 | at most 20 | us | schematic |
-| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | 0.1661 | 0.1661 | 0.1661 | at most 1 | % | schematic |
+| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | 0.1614 | 0.1614 | 0.1614 | at most 1 | % | schematic |
 | Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | 1.63 | 1.63 | 1.63 | at most 3 (stretch) | % | configured |
 | Sequencer RTL against its reference model in Icarus: pulses that differ | 0 | 0 | 0 | at most 0 |  | configured |
 | Sequencer RTL against its reference model in Icarus: pulses compared | 1.478e+04 | 1.478e+04 | 1.478e+04 | at least 1000 |  | configured |
@@ -91,11 +91,11 @@ A row with "not run" under Typ is judged at other corners only.
 | Worst hold slack at the fast corner with a 5 % derate | 0.2683 | 0.2683 | 0.2683 | at least 0 | ns | configured |
 | Derate that the flow's timing applied, early and late | 5 | 5 | 5 | at least 5 | % | configured |
 | Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | 0.0539 | 0.0891 to 0.128 | 0.1614 | at most 1.6 | % | schematic |
-| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | 0.0692 | 0.1095 to 0.2366 | 0.3111 | at most 0.5 | % | schematic |
+| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | 0.06869 | 0.1092 to 0.2365 | 0.3108 | at most 0.5 | % | schematic |
 | LED charge outside the pulse windows after the first strobe, worst channel, against a level-1 charge (transistors) | 0 | 0 | 0 | at most 1 | % | schematic |
 | LED charge outside the pulse windows after the first strobe in the sixteen-level run, worst channel, against a level-1 charge (transistors) | 0 | 0 | 0 | at most 1 | % | schematic |
-| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | -2.633 | -2.309 to 1.151 | 1.565 | -5 to 5 | % | schematic |
-| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | -0.3005 | -0.271 to 0.1574 | 0.2073 | -5 to 5 | % | schematic |
+| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | -2.662 | -2.32 to -1.52 | -1.3 | -5 to 5 | % | schematic |
+| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | -0.303 | -0.2705 to -0.146 | -0.1418 | -5 to 5 | % | schematic |
 | Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | -1.664 | not run | 1.278 | -3 to 3 | % | schematic |
 | Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | 0.4623 | 0.4707 to 0.6331 | 0.6331 | at most 0.75 | % | schematic |
 | Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | 1.049 | 1.072 | 1.091 | at most 5 | mV | schematic |
@@ -113,19 +113,19 @@ The parameter's own name says which blocks were extracted, and "transistors" mea
 
 ![Current against LED voltage](datasheet_led.png)
 
-Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759).
+Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 6 signoff/cleandot.toml` at commit 772f425).
 
 ### Current after chip trim
 
 ![Trimmed error over temperature](datasheet_trim.png)
 
-Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759).
+Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 6 signoff/cleandot.toml` at commit 772f425).
 
 ### Charge against gray level
 
 ![Charge against gray level](datasheet_charge.png)
 
-LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 5 signoff/cleandot.toml` at commit 2e1c759). The model line comes from runs/model/parameters.json.
+LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 6 signoff/cleandot.toml` at commit 772f425). The model line comes from runs/model/parameters.json.
 
 ## Trim procedure
 

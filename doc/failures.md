@@ -118,7 +118,7 @@ The recorded CI run at 2e1c759 ran beside the seven-crossing record at the lowes
 ## Every top-level operating point ended in gmin stepping
 Every operating point of the analog top level solved from scratch went through dynamic gmin stepping, which failed, and then true gmin stepping, in 2,100 to 2,700 iterations: 7 to 12 s of analysis with the extracted core and 1.2 to 2.4 s with the core's schematic. No node floats and no matrix is singular, although the DC fixture's comment said so. From 0 V the reference chain's self-biased loops stall Newton: the op-amp with its bias, the V-to-I loop through the turnaround, the PTAT cell with its start-up and the mirror with its start-up pull-downs each fail alone. Dynamic gmin stepping then stops near 1e-8 S, where a half-started PTAT branch exists only under that much leakage. The running state is unique, and a keeper small enough to leave the currents within 1e-4 cannot be drawn in the kit, so the cells stay as they are. Classic gmin stepping (gminsteps above 1) and source stepping with ngspice's transient fallback gave currents 1.4 % and 3.5 % off, so neither may be used.
 
-On the extracted core Newton also fails from any state but the running state itself. One chip code away (2.8 % of current) it did not converge in 1,000 iterations, where the schematic core took 99. The benches therefore seed each operating point with the running state at its own corner, range, supply, temperature and chip code. `make nodeset` solves those states from scratch (benches/nodeset.sp) and writes them to benches/fixture/nodeset_grid.json for the command benches and to three seed files for the plain decks. A seeded point converges in 9 to 10 iterations, 0.4 to 0.6 s. Each trim point is therefore a deck of its own. A seed that no longer fits only brings gmin stepping back. The start-up bench still solves its target from the intended state. noopiter left the DC fixture, because it also sent every seeded point and every .dc point straight to gmin stepping.
+On the extracted core Newton also fails from any state but the running state itself. One chip code away (2.8 % of current) it did not converge in 1,000 iterations, where the schematic core took 99. The benches therefore seed each operating point with the running state at its own corner, range, supply, temperature and chip code. `make nodeset` solves those states from scratch (benches/nodeset.sp) and writes them to benches/fixture/nodeset_grid.json for the command benches and to three seed files for the plain decks. A seeded point converges in 9 to 10 iterations, 0.4 to 0.6 s. Each trim point is therefore a deck of its own. A seed that no longer fits only brings gmin stepping back. The start-up bench seeds its target from the grid too (about 12 s less a run, the same settle times at tt), keeps a few nodes of the intended state for points off the grid, and still checks the target against the nominal current before its transient ramps every node from zero; with the PTAT start-up device removed, the target is still the running state and the ramp still ends at 0.32 mA. noopiter left the DC fixture, because it also sent every seeded point and every .dc point straight to gmin stepping.
 
 ## .dc sweeps fell back on gmin stepping and could land in a false state
 With noopiter set, every .dc point after the first went to gmin stepping, and the fallback starts from the failed Newton iterate. In a .dc sweep of one LED source (tt, 3.0 V, 0 C, high range) it reported success in a starved state near 0.29 mA against 2.43 mA, and codes decoded from one swept source by behavioural pins gave a chip DAC span of +22 % in place of -22 %. Where the seeds fit, the LED bench's .dc sweep of one source behind eight 0 V ammeters converges point to point without gmin stepping and gives the old currents, so the LED bench keeps it. The trim and pixel benches set their codes on the pins' gains with alter, and the command benches refuse ngspice's transient fallback. Whether the start-up circuits rule the starved state out is not shown by any bench, and it stands in signoff/pending.

@@ -6,9 +6,9 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 
 | Run | |
 |---|---|
-| Command | `signoff run -j 5 signoff/cleandot.toml` |
-| Recorded at commit | 2e1c759 |
-| Finished | 2026-12-25 06:13 UTC |
+| Command | `signoff run -j 6 signoff/cleandot.toml` |
+| Recorded at commit | 772f425 |
+| Finished | 2026-12-25 13:25 UTC |
 | Rows not met | 0 |
 | Verdict | SIGNOFF PASS cleandot: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 
@@ -21,19 +21,19 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | liberty | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
 | arcs | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
 | reference | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
-| spec | pass | 41 of 41 | 3593.3 |  | vtoi, chipdac, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, mirror, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, chsrc, outsw, sky130_fd_sc_hd__nor2b_1 and 13 more: simulated from the SPICE netlist, with no layout extracted; function_typical: the sixteen-level run is the long one, and every corner runs the line bench; supply_current: the specification bounds the supply current at typical only; vtoi, chipdac, mirror: simulated from the SPICE netlist, with no layout extracted; model_pixel: the specification asks for the model's agreement at typical; stretch row uniformity_192, met: 1.6298 % (at most 3) at tt; logic_bench: an RTL simulation, which no corner bears on; logic_checked: an RTL simulation, which no corner bears on; logic_reset: an RTL simulation, which no corner bears on; flow_violations: the flow script times both corners itself and prints their figures; flow_setup_slow: the flow script times both corners itself and prints their figures; flow_hold_slow: the flow script times both corners itself and prints their figures; flow_setup_fast: the flow script times both corners itself and prints their figures; flow_hold_fast: the flow script times both corners itself and prints their figures; flow_derate: the flow script times both corners itself and prints their figures; off_charge_typ: the sixteen-level run is the long one, and every corner runs the line bench; trimmed_mismatch: the slow corner needs the most chip trim, so the master's mismatch can push it past the range there; vtoi, chipdac, mirror, chsrc: simulated from the SPICE netlist, with no layout extracted; commands that simulate no corner: uniformity (a record of the model at its nominal parameters, which simulates no block), rtl (an RTL simulation in Icarus, which no process, supply or temperature corner bears on), flow (the flow script times the layout at the slow and fast Liberty corners itself and prints both); the project's own commands, whose figures are taken as printed: trim, led, loop, startup, model, uniformity, rtl, flow and 2 more |
+| spec | pass | 41 of 41 | 1148.8 |  | vtoi, chipdac, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, mirror, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, chsrc, outsw, sky130_fd_sc_hd__nor2b_1 and 13 more: simulated from the SPICE netlist, with no layout extracted; function_typical: the sixteen-level run is the long one, and every corner runs the line bench; supply_current: the specification bounds the supply current at typical only; vtoi, chipdac, mirror: simulated from the SPICE netlist, with no layout extracted; model_pixel: the specification asks for the model's agreement at typical; stretch row uniformity_192, met: 1.6298 % (at most 3) at tt; logic_bench: an RTL simulation, which no corner bears on; logic_checked: an RTL simulation, which no corner bears on; logic_reset: an RTL simulation, which no corner bears on; flow_violations: the flow script times both corners itself and prints their figures; flow_setup_slow: the flow script times both corners itself and prints their figures; flow_hold_slow: the flow script times both corners itself and prints their figures; flow_setup_fast: the flow script times both corners itself and prints their figures; flow_hold_fast: the flow script times both corners itself and prints their figures; flow_derate: the flow script times both corners itself and prints their figures; off_charge_typ: the sixteen-level run is the long one, and every corner runs the line bench; trimmed_mismatch: the slow corner needs the most chip trim, so the master's mismatch can push it past the range there; vtoi, chipdac, mirror, chsrc: simulated from the SPICE netlist, with no layout extracted; commands that simulate no corner: uniformity (a record of the model at its nominal parameters, which simulates no block), rtl (an RTL simulation in Icarus, which no process, supply or temperature corner bears on), flow (the flow script times the layout at the slow and fast Liberty corners itself and prints both); the project's own commands, whose figures are taken as printed: trim, led, loop, startup, model, uniformity, rtl, flow and 2 more |
 | rebuilt | n/a | 0 of 0 | 0.0 |  | no [[rebuilt]] view is listed |
 | goals | n/a | 0 of 0 | 0.0 |  | no [[goal]] has a bound |
-| faults | pass | 4 of 4 | 354.0 |  |  |
+| faults | pass | 4 of 4 | 319.6 |  |  |
 
 ## Faults
 
 | Configuration | Fault | Caught | Sign-off's words |
 |---|---|---|---|
 | signoff/cleandot.toml | on_clear_late | yes | caught by spec:logic_bench: 25065 (at most 0) at tt |
-| signoff/cleandot.toml | ct_bus_reversed | yes | caught by spec:untrimmed_mid: -30.2527 % (at least -15, at most 15) at slow range_hi=1; 22 values from -30.253 to -9.1941, 14 outside |
+| signoff/cleandot.toml | ct_bus_reversed | yes | caught by spec:untrimmed_mid: -30.2524 % (at least -15, at most 15) at slow range_hi=1; 22 values from -30.252 to -9.1941, 14 outside |
 | signoff/cleandot.toml | trim_gates_swapped | yes | caught by spec:model_pixel: 1.9001 % (at most 1) at tt |
-| signoff/cleandot.toml | ptat_startup_removed | yes | caught by spec:startup: 6 of 6 runs gave no value: at tt range_hi=0, no line 'settle_us = number' was printed (only: none); see /work/ci/cleandot/build/signoff/cleandot/faults/ptat_startup_removed/run/spec/startup/tt_range_hi_0/command.log |
+| signoff/cleandot.toml | ptat_startup_removed | yes | caught by spec:startup: 6 of 6 runs gave no value: at tt range_hi=0, no line 'settle_us = number' was printed (only: cpu_s); see /work/ci_run/main/build/signoff/cleandot/faults/ptat_startup_removed/run/spec/startup/tt_range_hi_0/command.log |
 
 ## Figures of the report
 
@@ -47,16 +47,16 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | spec.chipdac_step_max | 2.7967 |
 | spec.pixdac_span_low | -12.6382 |
 | spec.pixdac_span_high | 11.0147 |
-| spec.channel_sigma | 0.10504010333333333 |
+| spec.channel_sigma | 0.10504701000000001 |
 | spec.led_regulation | 0.1389 |
-| spec.gray1_charge | -0.6258 |
-| spec.function_corners | -0.6258 |
+| spec.gray1_charge | -0.6288 |
+| spec.function_corners | -0.6288 |
 | spec.function_current | -13.4338 |
-| spec.function_typical | -0.2893 |
-| spec.supply_current | 0.1785 |
+| spec.function_typical | -0.3048 |
+| spec.supply_current | 0.1783 |
 | spec.loop_phase_margin | 64.109 |
 | spec.startup | 10.0669 |
-| spec.model_pixel | 0.1661 |
+| spec.model_pixel | 0.1614 |
 | spec.uniformity_192 | 1.6298 |
 | spec.logic_bench | 0.0 |
 | spec.logic_checked | 14776.0 |
@@ -68,11 +68,11 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | spec.flow_hold_fast | 0.2683 |
 | spec.flow_derate | 5.0 |
 | spec.channel_spread | 0.1614 |
-| spec.sequencing_charge | 0.311062 |
+| spec.sequencing_charge | 0.310808 |
 | spec.off_charge_line | 0.0 |
 | spec.off_charge_typ | 0.0 |
-| spec.pulse_level1 | -2.6334 |
-| spec.pulse_level16 | -0.3005 |
+| spec.pulse_level1 | -2.6617 |
+| spec.pulse_level16 | -0.303 |
 | spec.trimmed_mismatch | -1.664 |
 | spec.chain_sigma | 0.6331109200270292 |
 | spec.chain_offset | 1.0909545360113218 |
@@ -86,21 +86,51 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 
 | Configuration | Command | Verdict line | Record |
 |---|---|---|---|
-| signoff/cleandot.toml | `signoff run -j 5 signoff/cleandot.toml` | SIGNOFF PASS cleandot: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals | runs/signoff.md |
+| signoff/cleandot.toml | `signoff run -j 6 signoff/cleandot.toml` | SIGNOFF PASS cleandot: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals | runs/signoff.md |
 | signoff/core.toml | `signoff run -j 1 signoff/core.toml` | SIGNOFF PASS core: 7 passed; not applicable: rebuilt, goals | runs/core.md |
 
 ## Continuous integration
 
-`.ci/run` at commit 2e1c759 on a clean tree, measured by CI itself and written to build/ci/.
+`.ci/run` at commit 772f425 on a clean tree, measured by CI itself and written to build/ci/.
 
 | Quantity | Value |
 |---|---|
-| Started | 2026-12-25T05:12:52Z |
-| Wall time | 4,019 s (67.0 min) |
-| CPU sum, user plus system of every process that CI waited for | 16,201 s (270 CPU minutes, 15,901 s user, 300 s system) |
-| Peak memory used on the machine, total less available | 21.4 GB at 1,857 s (5.4 GB at the first sample, 797 samples 5 s apart, 25.3 GB installed) |
+| Started | 2026-12-25T13:05:48Z |
+| Wall time | 1,520 s (25.3 min) |
+| CPU sum, user plus system of every process that CI waited for | 7,530 s (125 CPU minutes, 7,074 s user, 456 s system) |
+| Peak memory used on the machine, total less available | 19.3 GB at 252 s (0.4 GB at the first sample, 300 samples 5 s apart, 25.3 GB installed) |
 | Cores | 8 |
-| Simulations at once, whole driver | 5 |
+| Simulations at once, whole driver | 6 |
+
+## CPU by bench
+
+Every bench run prints its CPU seconds as cpu_s: a deck for its ngspice process (benches/cpu.sh), a command bench for itself and the simulators it waited for. The allotments are in benches/cpu_allotments.toml. The faults rerun their rows in copies of the project, and 'other' is CI's CPU sum less every bench run.
+
+| Bench | Configuration | Runs | CPU s | Allotment s | |
+|---|---|---|---|---|---|
+| line | signoff/cleandot.toml | 6 | 2,501 | 2,400 | over |
+| trim_mismatch | signoff/cleandot.toml | 60 | 1,238 | 500 | over |
+| sequencing | signoff/cleandot.toml | 6 | 758 | 600 | over |
+| trim | signoff/cleandot.toml | 6 | 578 | 250 | over |
+| typ | signoff/cleandot.toml | 1 | 467 | 450 | over |
+| startup | signoff/cleandot.toml | 6 | 261 | 300 | within |
+| pulse | signoff/cleandot.toml | 6 | 217 | 700 | within |
+| chain | signoff/cleandot.toml | 180 | 182 | 300 | within |
+| led | signoff/cleandot.toml | 6 | 125 | 200 | within |
+| mismatch | signoff/cleandot.toml | 30 | 114 | 150 | within |
+| flow | signoff/cleandot.toml | 1 | 95 | 300 | within |
+| pixel | signoff/cleandot.toml | 6 | 77 | 100 | within |
+| model | signoff/cleandot.toml | 1 | 71 | 60 | over |
+| untrimmed | signoff/cleandot.toml | 6 | 31 | 60 | within |
+| refchain | signoff/cleandot.toml | 6 | 17 | 30 | within |
+| loop | signoff/cleandot.toml | 6 | 7 | 30 | within |
+| rtl | signoff/cleandot.toml | 1 | 2 | 60 | within |
+| uniformity | signoff/cleandot.toml | 1 | 0 | 10 | within |
+| core | signoff/core.toml | 6 | 19 | 20 | within |
+| faults of cleandot | signoff/cleandot.toml | 14 | 482 | 300 | over |
+| other | build, tests, datasheet, layout checks, extraction and sign-off itself |  | 288 | 900 | within |
+| power_save | not run | | | 1,200 | held for later benches |
+| all | | | 7,530 | 8,920 | within |
 
 ## Rows
 
@@ -112,18 +142,18 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | Chip DAC code 15 against code 8 (extracted core) | at least 15 | 19.408 | % | slow range_hi=0 | 19.408 | 19.456 | met on the schematic |
 | Smallest chip DAC step, in % of the code-8 current, so the steps are monotonic (extracted core) | at least 2 | 2.7581 | % | fast range_hi=0 | 2.7581 | 2.776 | met on the schematic |
 | Largest chip DAC step, in % of the code-8 current (extracted core) | at most 3 | 2.7967 | % | slow range_hi=0 | 2.7768 | 2.7967 | met on the schematic |
-| Pixel DAC code 0 against code 8 (extracted core) | at most -10 | -12.638 | % | slow range_hi=0 | -12.692 | -12.638 | met on the schematic |
+| Pixel DAC code 0 against code 8 (extracted core) | at most -10 | -12.638 | % | slow range_hi=0 | -12.691 | -12.638 | met on the schematic |
 | Pixel DAC code 15 against code 8 (extracted core) | at least 10 | 11.015 | % | slow range_hi=0 | 11.015 | 11.078 | met on the schematic |
-| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 | 0.10504 | % | tt range_hi=1, mean of 30 samples | 0.10504 | 0.10504 | met on the schematic |
+| Channel-to-channel current sigma before pixel trim, high range (schematic mismatch) | at most 1 | 0.10505 | % | tt range_hi=1, mean of 30 samples | 0.10505 | 0.10505 | met on the schematic |
 | Current change as the LED source sweeps 1.2 to 1.7 V, high range, 3.0 V (extracted core) | at most 2 | 0.1389 | % | tt range_hi=1 temp=85 vdd=3.0 | 0.0823 | 0.1389 | met on the schematic |
-| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 | -0.6258 | % | fast range_hi=0 | -0.6258 | 0.0759 | met on the schematic |
-| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 | -0.6258 | % | fast range_hi=0 | -0.6258 | 0.0759 | met on the schematic |
+| Gray level 1 charge against the channel's DC current times 100 ns, whole driver with logic acting (transistors) | at least -5, at most 5 | -0.6288 | % | fast range_hi=0 | -0.6288 | 0.0555 | met on the schematic |
+| Whole driver loads and exposes a line: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 | -0.6288 | % | fast range_hi=0 | -0.6288 | 0.0555 | met on the schematic |
 | Whole driver loads and exposes a line: worst channel DC current against the nominal of its range, mid codes (transistors) | at least -15, at most 15 | -13.434 | % | slow range_hi=1 | -13.434 | 12.727 | met on the schematic |
-| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 | -0.2893 | % | tt | -0.2893 | -0.2893 | met on the schematic |
-| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 | 0.1785 | mA | tt | 0.1785 | 0.1785 | met on the schematic |
+| Whole driver at typical loads gray levels serially and exposes all 16: worst LED charge against its count times DC current times 100 ns (transistors) | at least -5, at most 5 | -0.3048 | % | tt | -0.3048 | -0.3048 | met on the schematic |
+| Supply current from VDDA and VDDL, excluding LED current, all channels on (transistors) | at most 0.4 | 0.1783 | mA | tt | 0.1783 | 0.1783 | met on the schematic |
 | V-to-I loop phase margin (schematic) | at least 50 | 64.109 | deg | fast range_hi=0 | 64.109 | 72.651 | met on the schematic |
 | Time from both supplies reaching their minimum until the channel current stays within 1 % of the DC operating point of the same netlist (transistors) | at most 20 | 10.067 | us | fast range_hi=0 | 5.3181 | 10.067 | met on the schematic |
-| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 | 0.1661 | % | tt | 0.1661 | 0.1661 | met on the schematic |
+| Model against transistors: worst error of channel current over pixel codes 0 to 15 (model) | at most 1 | 0.1614 | % | tt | 0.1614 | 0.1614 | met on the schematic |
 | Post-trim nonuniformity over 192 modelled LEDs whose output spreads uniformly within 8 % (model) | at most 3 | 1.6298 | % | tt | 1.6298 | 1.6298 | met (stretch) |
 | Sequencer RTL against its reference model in Icarus: pulses that differ | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Sequencer RTL against its reference model in Icarus: pulses compared | at least 1000 | 14776 |  | tt | 14776 | 14776 | met |
@@ -135,11 +165,11 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | Worst hold slack at the fast corner with a 5 % derate | at least 0 | 0.2683 | ns | tt | 0.2683 | 0.2683 | met |
 | Derate that the flow's timing applied, early and late | at least 5 | 5 | % | tt | 5 | 5 | met |
 | Spread of the eight DC currents over their mean in the line run, under one pixel step (transistors) | at most 1.6 | 0.1614 | % | slow range_hi=1 | 0.0539 | 0.1614 | met on the schematic |
-| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 | 0.31106 | % | slow range_hi=0 | 0.069199 | 0.31106 | met on the schematic |
+| LED charge before the first strobe with either supply first, against a level-1 charge (transistors) | at most 0.5 | 0.31081 | % | slow range_hi=0 | 0.068694 | 0.31081 | met on the schematic |
 | LED charge outside the pulse windows after the first strobe, worst channel, against a level-1 charge (transistors) | at most 1 | 0 | % | tt range_hi=0 | 0 | 0 | met on the schematic |
 | LED charge outside the pulse windows after the first strobe in the sixteen-level run, worst channel, against a level-1 charge (transistors) | at most 1 | 0 | % | tt | 0 | 0 | met on the schematic |
-| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | at least -5, at most 5 | -2.6334 | % | fast range_hi=0 vled=1.7 | -2.6334 | 1.5652 | met on the schematic |
-| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | at least -5, at most 5 | -0.3005 | % | fast range_hi=0 vled=1.7 | -0.3005 | 0.2073 | met on the schematic |
+| Level-1 charge of all eight channels with ON driven from the bench, against the operating point's current times 100 ns, LED source at both ends (transistors) | at least -5, at most 5 | -2.6617 | % | fast range_hi=0 | -2.6617 | -1.2997 | met on the schematic |
+| Level-16 charge of all eight channels with ON driven from the bench, against the operating point's current times 1.6 us, LED source at both ends (transistors) | at least -5, at most 5 | -0.303 | % | fast range_hi=0 | -0.303 | -0.1418 | met on the schematic |
 | Channel current after chip trim with mismatch at the slow corner, where the chip needs the most trim, error from nominal over supply and temperature (schematic mismatch) | at least -3, at most 3 | -1.664 | % | slow range_hi=0 sample 11 | -1.664 | 1.2784 | met on the schematic |
 | Random error of the untrimmed mid-code channel current, reference chain, master and one channel (schematic mismatch) | at most 0.75 | 0.63311 | % | tt range_hi=0, sigma of 30 samples | 0.46233 | 0.63311 | met on the schematic |
 | Op-amp input offset in the V-to-I converter, sense node against VBG (schematic mismatch) | at most 5 | 1.091 | mV | slow range_hi=1, sigma of 30 samples | 1.0494 | 1.091 | met on the schematic |
@@ -208,18 +238,18 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | chipdac_step_max | fast range_hi=0 | 2.785 | % | schematic |
 | chipdac_step_max | fast range_hi=1 | 2.7826 | % | schematic |
 | pixdac_span_low | tt range_hi=0 | -12.6651 | % | schematic |
-| pixdac_span_low | tt range_hi=1 | -12.6822 | % | schematic |
+| pixdac_span_low | tt range_hi=1 | -12.6821 | % | schematic |
 | pixdac_span_low | slow range_hi=0 | -12.6382 | % | schematic |
-| pixdac_span_low | slow range_hi=1 | -12.6645 | % | schematic |
+| pixdac_span_low | slow range_hi=1 | -12.6643 | % | schematic |
 | pixdac_span_low | fast range_hi=0 | -12.6843 | % | schematic |
-| pixdac_span_low | fast range_hi=1 | -12.6917 | % | schematic |
+| pixdac_span_low | fast range_hi=1 | -12.6915 | % | schematic |
 | pixdac_span_high | tt range_hi=0 | 11.0473 | % | schematic |
-| pixdac_span_high | tt range_hi=1 | 11.0653 | % | schematic |
+| pixdac_span_high | tt range_hi=1 | 11.0655 | % | schematic |
 | pixdac_span_high | slow range_hi=0 | 11.0147 | % | schematic |
-| pixdac_span_high | slow range_hi=1 | 11.0426 | % | schematic |
+| pixdac_span_high | slow range_hi=1 | 11.0429 | % | schematic |
 | pixdac_span_high | fast range_hi=0 | 11.0712 | % | schematic |
-| pixdac_span_high | fast range_hi=1 | 11.0778 | % | schematic |
-| channel_sigma | tt range_hi=1, mean of 30 samples | 0.10504010333333333 | % | schematic |
+| pixdac_span_high | fast range_hi=1 | 11.078 | % | schematic |
+| channel_sigma | tt range_hi=1, mean of 30 samples | 0.10504701000000001 | % | schematic |
 | led_regulation | tt range_hi=1 temp=0 vdd=3.0 | 0.0837 | % | schematic |
 | led_regulation | tt range_hi=1 temp=0 vdd=3.0 | 0.1088 | % | schematic |
 | led_regulation | tt range_hi=1 temp=85 vdd=3.0 | 0.0985 | % | schematic |
@@ -232,26 +262,26 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | led_regulation | fast range_hi=1 temp=0 vdd=3.0 | 0.1082 | % | schematic |
 | led_regulation | fast range_hi=1 temp=85 vdd=3.0 | 0.0971 | % | schematic |
 | led_regulation | fast range_hi=1 temp=85 vdd=3.0 | 0.1346 | % | schematic |
-| gray1_charge | tt range_hi=0 | -0.3191 | % | schematic |
-| gray1_charge | tt range_hi=1 | -0.186 | % | schematic |
-| gray1_charge | slow range_hi=0 | 0.0308 | % | schematic |
-| gray1_charge | slow range_hi=1 | 0.0759 | % | schematic |
-| gray1_charge | fast range_hi=0 | -0.6258 | % | schematic |
-| gray1_charge | fast range_hi=1 | -0.4103 | % | schematic |
-| function_corners | tt range_hi=0 | -0.3191 | % | schematic |
-| function_corners | tt range_hi=1 | -0.186 | % | schematic |
-| function_corners | slow range_hi=0 | -0.0597 | % | schematic |
-| function_corners | slow range_hi=1 | 0.0759 | % | schematic |
-| function_corners | fast range_hi=0 | -0.6258 | % | schematic |
-| function_corners | fast range_hi=1 | -0.4103 | % | schematic |
-| function_current | tt range_hi=0 | -2.1911 | % | schematic |
+| gray1_charge | tt range_hi=0 | -0.3203 | % | schematic |
+| gray1_charge | tt range_hi=1 | -0.1885 | % | schematic |
+| gray1_charge | slow range_hi=0 | -0.0254 | % | schematic |
+| gray1_charge | slow range_hi=1 | 0.0555 | % | schematic |
+| gray1_charge | fast range_hi=0 | -0.6288 | % | schematic |
+| gray1_charge | fast range_hi=1 | -0.4134 | % | schematic |
+| function_corners | tt range_hi=0 | -0.3203 | % | schematic |
+| function_corners | tt range_hi=1 | -0.1885 | % | schematic |
+| function_corners | slow range_hi=0 | 0.0396 | % | schematic |
+| function_corners | slow range_hi=1 | 0.0555 | % | schematic |
+| function_corners | fast range_hi=0 | -0.6288 | % | schematic |
+| function_corners | fast range_hi=1 | -0.4134 | % | schematic |
+| function_current | tt range_hi=0 | -2.1915 | % | schematic |
 | function_current | tt range_hi=1 | -2.2584 | % | schematic |
 | function_current | slow range_hi=0 | -13.3733 | % | schematic |
 | function_current | slow range_hi=1 | -13.4338 | % | schematic |
 | function_current | fast range_hi=0 | 12.7274 | % | schematic |
-| function_current | fast range_hi=1 | 12.6965 | % | schematic |
-| function_typical | tt | -0.2893 | % | schematic |
-| supply_current | tt | 0.1785 | mA | schematic |
+| function_current | fast range_hi=1 | 12.6966 | % | schematic |
+| function_typical | tt | -0.3048 | % | schematic |
+| supply_current | tt | 0.1783 | mA | schematic |
 | loop_phase_margin | tt range_hi=0 | 68.782 | deg | schematic |
 | loop_phase_margin | tt range_hi=1 | 69.129 | deg | schematic |
 | loop_phase_margin | slow range_hi=0 | 72.254 | deg | schematic |
@@ -264,7 +294,7 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | startup | slow range_hi=1 | 9.2427 | us | schematic |
 | startup | fast range_hi=0 | 10.0669 | us | schematic |
 | startup | fast range_hi=1 | 9.4529 | us | schematic |
-| model_pixel | tt | 0.1661 | % | schematic |
+| model_pixel | tt | 0.1614 | % | schematic |
 | uniformity_192 | tt | 1.6298 | % | configured |
 | logic_bench | tt | 0.0 |  | configured |
 | logic_checked | tt | 14776.0 |  | configured |
@@ -281,18 +311,18 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | channel_spread | slow range_hi=1 | 0.1614 | % | schematic |
 | channel_spread | fast range_hi=0 | 0.0539 | % | schematic |
 | channel_spread | fast range_hi=1 | 0.0982 | % | schematic |
-| sequencing_charge | tt range_hi=0 | 0.218463 | % | schematic |
-| sequencing_charge | tt range_hi=0 | 0.236626 | % | schematic |
-| sequencing_charge | tt range_hi=1 | 0.10945 | % | schematic |
-| sequencing_charge | tt range_hi=1 | 0.118316 | % | schematic |
-| sequencing_charge | slow range_hi=0 | 0.311062 | % | schematic |
-| sequencing_charge | slow range_hi=0 | 0.301111 | % | schematic |
-| sequencing_charge | slow range_hi=1 | 0.155429 | % | schematic |
-| sequencing_charge | slow range_hi=1 | 0.150451 | % | schematic |
-| sequencing_charge | fast range_hi=0 | 0.138197 | % | schematic |
-| sequencing_charge | fast range_hi=0 | 0.138618 | % | schematic |
-| sequencing_charge | fast range_hi=1 | 0.0691993 | % | schematic |
-| sequencing_charge | fast range_hi=1 | 0.0693071 | % | schematic |
+| sequencing_charge | tt range_hi=0 | 0.218021 | % | schematic |
+| sequencing_charge | tt range_hi=0 | 0.236452 | % | schematic |
+| sequencing_charge | tt range_hi=1 | 0.109172 | % | schematic |
+| sequencing_charge | tt range_hi=1 | 0.118229 | % | schematic |
+| sequencing_charge | slow range_hi=0 | 0.310808 | % | schematic |
+| sequencing_charge | slow range_hi=0 | 0.30119 | % | schematic |
+| sequencing_charge | slow range_hi=1 | 0.155356 | % | schematic |
+| sequencing_charge | slow range_hi=1 | 0.150923 | % | schematic |
+| sequencing_charge | fast range_hi=0 | 0.137157 | % | schematic |
+| sequencing_charge | fast range_hi=0 | 0.139271 | % | schematic |
+| sequencing_charge | fast range_hi=1 | 0.0686938 | % | schematic |
+| sequencing_charge | fast range_hi=1 | 0.0696559 | % | schematic |
 | off_charge_line | tt range_hi=0 | 0.0 | % | schematic |
 | off_charge_line | tt range_hi=1 | 0.0 | % | schematic |
 | off_charge_line | slow range_hi=0 | 0.0 | % | schematic |
@@ -300,34 +330,22 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | off_charge_line | fast range_hi=0 | 0.0 | % | schematic |
 | off_charge_line | fast range_hi=1 | 0.0 | % | schematic |
 | off_charge_typ | tt | 0.0 | % | schematic |
-| pulse_level1 | tt range_hi=0 vled=1.2 | 1.1515 | % | schematic |
-| pulse_level1 | tt range_hi=0 vled=1.7 | -2.3095 | % | schematic |
-| pulse_level1 | tt range_hi=1 vled=1.2 | 0.8458 | % | schematic |
-| pulse_level1 | tt range_hi=1 vled=1.7 | -1.5073 | % | schematic |
-| pulse_level1 | slow range_hi=0 vled=1.2 | 1.5652 | % | schematic |
-| pulse_level1 | slow range_hi=0 vled=1.7 | -2.1113 | % | schematic |
-| pulse_level1 | slow range_hi=1 vled=1.2 | 1.2811 | % | schematic |
-| pulse_level1 | slow range_hi=1 vled=1.7 | -1.3192 | % | schematic |
-| pulse_level1 | fast range_hi=0 vled=1.2 | 0.6813 | % | schematic |
-| pulse_level1 | fast range_hi=0 vled=1.7 | -2.6334 | % | schematic |
-| pulse_level1 | fast range_hi=1 vled=1.2 | 0.4613 | % | schematic |
-| pulse_level1 | fast range_hi=1 vled=1.7 | -1.7413 | % | schematic |
-| pulse_level16 | tt range_hi=0 vled=1.2 | 0.1574 | % | schematic |
-| pulse_level16 | tt range_hi=0 vled=1.7 | -0.271 | % | schematic |
-| pulse_level16 | tt range_hi=1 vled=1.2 | 0.073 | % | schematic |
-| pulse_level16 | tt range_hi=1 vled=1.7 | -0.1457 | % | schematic |
-| pulse_level16 | slow range_hi=0 vled=1.2 | 0.2073 | % | schematic |
-| pulse_level16 | slow range_hi=0 vled=1.7 | -0.2671 | % | schematic |
-| pulse_level16 | slow range_hi=1 vled=1.2 | 0.1138 | % | schematic |
-| pulse_level16 | slow range_hi=1 vled=1.7 | -0.1432 | % | schematic |
-| pulse_level16 | fast range_hi=0 vled=1.2 | 0.0981 | % | schematic |
-| pulse_level16 | fast range_hi=0 vled=1.7 | -0.3005 | % | schematic |
-| pulse_level16 | fast range_hi=1 vled=1.2 | 0.0386 | % | schematic |
-| pulse_level16 | fast range_hi=1 vled=1.7 | -0.1609 | % | schematic |
+| pulse_level1 | tt range_hi=0 | -2.3199 | % | schematic |
+| pulse_level1 | tt range_hi=1 | -1.5201 | % | schematic |
+| pulse_level1 | slow range_hi=0 | -2.0926 | % | schematic |
+| pulse_level1 | slow range_hi=1 | -1.2997 | % | schematic |
+| pulse_level1 | fast range_hi=0 | -2.6617 | % | schematic |
+| pulse_level1 | fast range_hi=1 | -1.7572 | % | schematic |
+| pulse_level16 | tt range_hi=0 | -0.2705 | % | schematic |
+| pulse_level16 | tt range_hi=1 | -0.146 | % | schematic |
+| pulse_level16 | slow range_hi=0 | -0.2658 | % | schematic |
+| pulse_level16 | slow range_hi=1 | -0.1418 | % | schematic |
+| pulse_level16 | fast range_hi=0 | -0.303 | % | schematic |
+| pulse_level16 | fast range_hi=1 | -0.162 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 1 | -1.356 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 2 | -1.456 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 3 | 0.6432 | % | schematic |
-| trimmed_mismatch | slow range_hi=0 sample 4 | -1.4288 | % | schematic |
+| trimmed_mismatch | slow range_hi=0 sample 4 | -1.4296 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 5 | -1.2632 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 6 | 0.8544 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 7 | -0.9216 | % | schematic |
@@ -335,9 +353,9 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | trimmed_mismatch | slow range_hi=0 sample 9 | -0.6976 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 10 | -0.7912 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 11 | -1.664 | % | schematic |
-| trimmed_mismatch | slow range_hi=0 sample 12 | -1.1224 | % | schematic |
+| trimmed_mismatch | slow range_hi=0 sample 12 | -1.1208 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 13 | 1.0912 | % | schematic |
-| trimmed_mismatch | slow range_hi=0 sample 14 | -1.3968 | % | schematic |
+| trimmed_mismatch | slow range_hi=0 sample 14 | -1.4008 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 15 | -1.3056 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 16 | 0.3328 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 17 | -1.5176 | % | schematic |
@@ -357,7 +375,7 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | trimmed_mismatch | slow range_hi=1 sample 1 | -1.4336 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 2 | -1.1912 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 3 | 0.7176 | % | schematic |
-| trimmed_mismatch | slow range_hi=1 sample 4 | -1.4828 | % | schematic |
+| trimmed_mismatch | slow range_hi=1 sample 4 | -1.4824 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 5 | -1.17 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 6 | 0.9592 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 7 | -0.9612 | % | schematic |
@@ -365,9 +383,9 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | trimmed_mismatch | slow range_hi=1 sample 9 | -0.946 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 10 | -0.9548 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 11 | -1.5824 | % | schematic |
-| trimmed_mismatch | slow range_hi=1 sample 12 | -1.3092 | % | schematic |
+| trimmed_mismatch | slow range_hi=1 sample 12 | -1.3064 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 13 | 1.2592 | % | schematic |
-| trimmed_mismatch | slow range_hi=1 sample 14 | -1.5008 | % | schematic |
+| trimmed_mismatch | slow range_hi=1 sample 14 | -1.5028 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 15 | -1.4312 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 16 | 0.5 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 17 | -1.4656 | % | schematic |
