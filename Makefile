@@ -7,9 +7,9 @@ CONFIG := signoff/cleandot.toml
 SIGNOFF_PATH := PATH=$(CURDIR)/.venv/bin:$$PATH
 SIM := $(SIGNOFF_PATH) $(SIGNOFF) sim $(CONFIG)
 GENERATED := cells/cleandot_analog.spice benches/fixture/pins.spice benches/fixture/leds.spice benches/fixture/led_source.spice \
-	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice
+	benches/stimulus_line.spice benches/stimulus_typ.spice benches/stimulus_pulse.spice benches/stimulus_pulse_diode.spice
 
-.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model chain crossings crossings-line corners mc nodeset bench-cost clean
+.PHONY: all venv netlists seq test typ line rtl flow signoff record datasheet layout pex model chain crossings crossings-line corners mc nodeset bench-cost edge-budget pulse-diode clean
 
 all: netlists seq layout
 
@@ -127,6 +127,23 @@ mc: venv seq layout
 	$(RECORD) --title "CleanDot typ under mismatch" --folder build/signoff/mc --out runs/mc.md \
 		--command "signoff sim runs/mc/mc.toml typ --corner tt --samples 8 -j $(JOBS)" \
 		--note "Eight samples of the kit's mismatch at tt come from sign-off's fixed seeds, and the nominal run comes with them for the rows of signoff/cleandot.toml." \
+		&& exit $$status
+
+# Level-1 edge budget from the pulse bench's figures in the sign-off record and in the record before the switch redesign
+edge-budget: venv
+	$(PYTHON) scripts/edge_budget.py
+
+# Pulse bench with a plain diode in series with each LED, which carries no reversed current
+PULSE_DIODE_NOTE := The pulse bench runs at tt, slow and fast in both ranges with a plain ngspice diode (the default model, with no capacitance) \
+	between OUT and each LED's 200 ohm in the bench fixture. Each copy's LED source is lowered by what a replica of the same diode drops at that \
+	copy's channel current from the operating point, so OUT's on-level matches the plain pulse bench at 1.2 V and at 1.7 V, as out_on_err_mv shows.
+
+pulse-diode: venv layout
+	$(SIGNOFF_PATH) $(SIGNOFF) sim runs/diode/diode.toml pulse_diode --corner tt,slow,fast -j $(JOBS) \
+		--out build/signoff/pulse_diode; status=$$?; \
+	$(RECORD) --title "CleanDot pulse with a diode in series with each LED" --folder build/signoff/pulse_diode --out runs/pulse_diode.md \
+		--command "signoff sim runs/diode/diode.toml pulse_diode --corner tt,slow,fast -j $(JOBS)" \
+		--note "$(PULSE_DIODE_NOTE)" \
 		&& exit $$status
 
 # Whole sign-off run, recorded in runs/signoff.md and runs/signoff/ even when a row misses

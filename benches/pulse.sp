@@ -36,15 +36,27 @@ foreach side a b
   end
 end
 
+* LED current, OUT and ID of every channel, and the drain currents of its output and dump switches.
+* The kit's devices are subcircuits, so each current is asked of the M device inside XSWO and XSWD.
+set vectors = ( )
+foreach channel 0 1 2 3 4 5 6 7
+  set vectors = ( $vectors i(vled_a$channel) v(out$channel) i(vled_b$channel) v(outb$channel) )
+end
+foreach side a b
+  foreach channel 0 1 2 3 4 5 6 7
+    set vectors = ( $vectors v(xdut_{$side}.id{$channel})
++     @m.xdut_{$side}.xswitch{$channel}.xswo.msky130_fd_pr__pfet_g5v0d10v5[id]
++     @m.xdut_{$side}.xswitch{$channel}.xswd.msky130_fd_pr__pfet_g5v0d10v5[id] )
+  end
+end
+
 * level 1 and level 16 from the settled dump state
-save time i(vled_a0) i(vled_a1) i(vled_a2) i(vled_a3) i(vled_a4) i(vled_a5) i(vled_a6) i(vled_a7)
-+ i(vled_b0) i(vled_b1) i(vled_b2) i(vled_b3) i(vled_b4) i(vled_b5) i(vled_b6) i(vled_b7)
+save time $vectors
 run
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata pulse.dat i(vled_a0) i(vled_a1) i(vled_a2) i(vled_a3) i(vled_a4) i(vled_a5) i(vled_a6) i(vled_a7)
-+ i(vled_b0) i(vled_b1) i(vled_b2) i(vled_b3) i(vled_b4) i(vled_b5) i(vled_b6) i(vled_b7)
+wrdata pulse.dat $vectors
 shell sh $ROOT/benches/cpu.sh
 .endc
 .end

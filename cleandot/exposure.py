@@ -3,10 +3,19 @@
 import numpy as np
 
 from cleandot import CLOCK_S
-from cleandot.measure import average, error_pct, integral, signed_worst, spread_pct
+from cleandot.measure import average, crossing, error_pct, integral, minimum, signed_worst, spread_pct
 
 LEAD_S = 20e-9
 TAIL_S = 80e-9
+
+# Edge windows of the pulse bench, from each ON edge
+EDGE_START_S = -5e-9
+EDGE_STOP_S = 50e-9
+SETTLED_BEFORE_S = (-20e-9, -5e-9)
+SETTLED_AFTER_S = (30e-9, 50e-9)
+
+# A switch counts as conducting above a tenth of the channel current
+CONDUCTING = 0.1
 
 
 def pulse_window(schedule, line, level):
@@ -148,3 +157,102 @@ def excursion(time, value, at, before=10e-9, after=300e-9):
     if not mask.any():
         raise ValueError(f"no samples after {at}")
     return signed_worst(value[mask] - reference)
+
+
+def settled_levels(time, value, edge):
+    """Settled value of a waveform before and after an edge."""
+    return (average(time, value, edge + SETTLED_BEFORE_S[0], edge + SETTLED_BEFORE_S[1]),
+            average(time, value, edge + SETTLED_AFTER_S[0], edge + SETTLED_AFTER_S[1]))
+
+
+def edge_charge(time, switches, edge):
+    """Charge that the steering node takes at an edge, from the current that passes neither switch.
+
+    The channel current settles to a new value at each edge, because every channel's step kicks the cascode bias,
+    so the reference is its settled value before the edge up to the edge and its settled value after it from there.
+    """
+    before, after = settled_levels(time, switches, edge)
+    start, stop = edge + EDGE_START_S, edge + EDGE_STOP_S
+    charge = before * (edge - start) + after * (stop - edge)
+    return charge - integral(time, switches, start, stop), before, after
+
+
+def edge_figures(time, channel, dc, start, stop, pad_f):
+    """Edge figures of one channel's level-1 pulse from ON rising at start to ON falling at stop.
+
+    channel holds the LED current (led), OUT and ID voltages (out, id) and the drain currents of the output
+    and dump switches (output, dump); dc is the channel's operating-point current and pad_f OUT's pad.
+    """
+    time = np.asarray(time, dtype=float)
+    led, out, node, output, dump = (np.asarray(channel[key], dtype=float) for key in ("led", "out", "id", "output", "dump"))
+
+    # ngspice's [id] of a kit MOSFET stays positive when the current reverses, so the output switch takes the
+    # sign of ID against OUT. The dump switch drains to VSS and never reverses.
+    forward = output * np.sign(node - out)
+    switches = forward + dump
+    level_one = dc * CLOCK_S
+
+    # Charge taken by ID at each edge
+    make_charge, _, after = edge_charge(time, switches, start)
+    break_charge, *_ = edge_charge(time, switches, stop)
+
+    # Overlap of the two switches, negative for a gap
+    threshold = CONDUCTING * dc
+    conducting = np.abs(output)
+    window = (start + EDGE_START_S, start + EDGE_STOP_S)
+    overlap_make = (crossing(time, dump, threshold, *window, rising=False, last=True)
+                    - crossing(time, conducting, threshold, *window, rising=True))
+    window = (stop + EDGE_START_S, stop + EDGE_STOP_S)
+    overlap_break = (crossing(time, conducting, threshold, *window, rising=False, last=True)
+                     - crossing(time, dump, threshold, *window, rising=True))
+
+    # Width error of the LED current at half its operating point
+    make_delay = crossing(time, led, dc / 2, start + EDGE_START_S, start + EDGE_STOP_S, rising=True) - start
+    break_delay = crossing(time, led, dc / 2, stop + EDGE_START_S, stop + EDGE_STOP_S, rising=False) - stop
+
+    # ID's settled levels and its dip below the lower one at the make edge
+    dump_level = settled_levels(time, node, start)[0]
+    on_level = settled_levels(time, node, stop)[0]
+    dip = min(dump_level, on_level) - minimum(time, node, start + EDGE_START_S, start + EDGE_STOP_S)
+
+    # Pad charge between OUT's settled levels
+    pad = pad_f * (settled_levels(time, out, stop)[0] - settled_levels(time, out, start)[0])
+
+    return {
+        "q_id_make_pct": 100.0 * make_charge / level_one,
+        "q_id_make_pc": make_charge * 1e12,
+        "q_id_break_pct": 100.0 * break_charge / level_one,
+        "q_id_break_pc": break_charge * 1e12,
+        "overlap_make_ns": overlap_make * 1e9,
+        "overlap_break_ns": overlap_break * 1e9,
+        "id_dip_mv": dip * 1e3,
+        "id_swing_mv": (on_level - dump_level) * 1e3,
+        "width_err_ns": (break_delay - make_delay) * 1e9,
+        "q_pad_pc": pad * 1e12,
+        "i_step_pct": error_pct(after, dc),
+    }
+
+
+# Figure over channels and sources: the signed worst, or the largest or smallest of a per-channel figure
+EDGE_WORST = {
+    "q_id_make_pct": ("q_id_make_pct", signed_worst),
+    "q_id_make_pc": ("q_id_make_pc", signed_worst),
+    "q_id_break_pct": ("q_id_break_pct", signed_worst),
+    "q_id_break_pc": ("q_id_break_pc", signed_worst),
+    "overlap_make_ns": ("overlap_make_ns", max),
+    "overlap_make_min_ns": ("overlap_make_ns", min),
+    "overlap_break_ns": ("overlap_break_ns", max),
+    "overlap_break_min_ns": ("overlap_break_ns", min),
+    "id_dip_mv": ("id_dip_mv", max),
+    "id_swing_mv": ("id_swing_mv", signed_worst),
+    "width_err_ns": ("width_err_ns", signed_worst),
+    "q_pad_pc": ("q_pad_pc", max),
+    "i_step_pct": ("i_step_pct", signed_worst),
+}
+
+
+def worst_edges(channels):
+    """Row figures of a list of per-channel edge figures."""
+    if not channels:
+        raise ValueError("no channels")
+    return {name: float(pick(channel[key] for channel in channels)) for name, (key, pick) in EDGE_WORST.items()}

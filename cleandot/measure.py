@@ -30,19 +30,46 @@ def _window(time, start, stop):
     return time
 
 
-def integral(time, value, start, stop):
-    """Trapezoidal integral of value over the window, with interpolated ends."""
+def _samples(time, value, start, stop):
     time = _window(time, start, stop)
     value = np.asarray(value, dtype=float)
     inside = (time > start) & (time < stop)
     points = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(points, time, value)
+    return points, np.interp(points, time, value)
+
+
+def integral(time, value, start, stop):
+    """Trapezoidal integral of value over the window, with interpolated ends."""
+    points, samples = _samples(time, value, start, stop)
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)))
 
 
 def average(time, value, start, stop):
     """Time average of value over the window."""
     return integral(time, value, start, stop) / (stop - start)
+
+
+def minimum(time, value, start, stop):
+    """Smallest value over the window, the interpolated ends included."""
+    return float(_samples(time, value, start, stop)[1].min())
+
+
+def crossing(time, value, level, start, stop, rising, last=False):
+    """Time at which value first (or last) crosses level in one direction inside the window, linearly interpolated.
+
+    A window without such a crossing raises, so that no caller can take a missing edge for a zero.
+    """
+    points, samples = _samples(time, value, start, stop)
+    below = samples < level
+    if rising:
+        steps = np.nonzero(below[:-1] & ~below[1:])[0]
+    else:
+        steps = np.nonzero(~below[:-1] & below[1:])[0]
+    if steps.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {level:.6g} from {start:.6g} to {stop:.6g} s")
+    index = steps[-1] if last else steps[0]
+    low, high = samples[index], samples[index + 1]
+    return float(points[index] + (points[index + 1] - points[index]) * (level - low) / (high - low))
 
 
 def signed_worst(values):

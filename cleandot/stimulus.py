@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from cleandot import CLOCK_S
+from cleandot import CLOCK_S, NOMINAL_A
 
 FIRST_EDGE_S = 50e-9
 RESET_RELEASE_S = 130e-9
@@ -69,6 +69,7 @@ SIDES = ("a", "b")
 # LED load of benches/fixture/leds.spice, repeated for the second copy
 PAD_F = 5e-12
 LED_OHM = 200
+DIODE_MODEL = "led_diode"
 
 
 def _pwl(points, vddl):
@@ -130,8 +131,12 @@ def side_pins(side, name):
     return name if side == SIDES[0] else f"{name[:-1]}{side.upper()}{name[-1]}"
 
 
-def pulse_spice(pulses=PULSES, stop=PULSE_STOP_S):
-    """ON drive of the pulse bench, high for the operating point, and the LED loads of both copies."""
+def pulse_spice(pulses=PULSES, stop=PULSE_STOP_S, diode=False):
+    """ON drive of the pulse bench, high for the operating point, and the LED loads of both copies.
+
+    With diode, a plain diode sits between OUT and each LED's resistor, and each copy's LED source is lowered by
+    what a replica diode drops at the current of the replica's source, which the deck sets to the channel current.
+    """
     changes = []
     ready = EDGE_S
     for start, level in pulses:
@@ -144,8 +149,9 @@ def pulse_spice(pulses=PULSES, stop=PULSE_STOP_S):
     if ready > stop:
         raise ValueError(f"pulses {pulses} run past {stop}")
     points = _levels_to_points(changes, stop)
+    loads = "LED loads, each behind a diode," if diode else "LED loads"
     lines = [
-        "* ON drive and LED loads of the pulse bench, written by python -m cleandot.stimulus from cleandot/stimulus.py",
+        f"* ON drive and {loads} of the pulse bench, written by python -m cleandot.stimulus from cleandot/stimulus.py",
         f".param tstop={stop * 1e9:.1f}n",
         f"Von on_s 0 dc {{vddl}} {_pwl(points, 'vddl')}",
     ]
@@ -156,11 +162,20 @@ def pulse_spice(pulses=PULSES, stop=PULSE_STOP_S):
     first, second = LED_SOURCES_V
     lines += [f".param vled={first:g}", f"Vled_{SIDES[0]} led_{SIDES[0]} 0 {{vled}}",
               f"Vled_{SIDES[1]} led_{SIDES[1]} 0 {{{first + second:g}-vled}}"]
+    if diode:
+        lines += [f".model {DIODE_MODEL} D", f".param irep={{range_hi > 0.5 ? {NOMINAL_A['high']:g} : {NOMINAL_A['low']:g}}}"]
+        for side in SIDES:
+            lines += [f"Irep_{side} 0 rep_{side} {{irep}}", f"Drep_{side} rep_{side} 0 {DIODE_MODEL}",
+                      f"Ecat_{side} cat_{side} led_{side} rep_{side} 0 -1"]
     for side in SIDES:
         for n in range(8):
             out = side_pins(side, f"OUT{n}")
-            lines += [f"Cpad_{side}{n} {out} 0 {PAD_F * 1e12:g}p", f"Rled_{side}{n} {out} l{side}{n} {LED_OHM}",
-                      f"Vled_{side}{n} l{side}{n} led_{side} 0"]
+            lines.append(f"Cpad_{side}{n} {out} 0 {PAD_F * 1e12:g}p")
+            if diode:
+                lines += [f"Dled_{side}{n} {out} d{side}{n} {DIODE_MODEL}", f"Rled_{side}{n} d{side}{n} l{side}{n} {LED_OHM}",
+                          f"Vled_{side}{n} l{side}{n} cat_{side} 0"]
+            else:
+                lines += [f"Rled_{side}{n} {out} l{side}{n} {LED_OHM}", f"Vled_{side}{n} l{side}{n} led_{side} 0"]
     return "\n".join(lines) + "\n"
 
 
@@ -168,6 +183,9 @@ def main():
     with open("benches/stimulus_pulse.spice", "w") as handle:
         handle.write(pulse_spice())
     print(f"wrote benches/stimulus_pulse.spice: ON rises at {[round(start * 1e9) for start, _ in PULSES]} ns, stop {PULSE_STOP_S * 1e9:.0f} ns")
+    with open("benches/stimulus_pulse_diode.spice", "w") as handle:
+        handle.write(pulse_spice(diode=True))
+    print("wrote benches/stimulus_pulse_diode.spice: the same with a diode in series with each LED")
     for name, schedule in SCHEDULES.items():
         path = f"benches/stimulus_{name}.spice"
         with open(path, "w") as handle:

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from cleandot import CLOCK_S, stimulus
-from cleandot.exposure import (dc_currents, excursion, figures, gaps, off_charges, outside_charge, pulse_errors,
-                                spread_over_sources, supply_overhead)
+from cleandot.exposure import (dc_currents, edge_figures, excursion, figures, gaps, off_charges, outside_charge,
+                                pulse_errors, spread_over_sources, supply_overhead, worst_edges)
 from cleandot.measure import signed_worst
 
 STEP = 0.25e-9
@@ -198,3 +198,112 @@ def test_spread_over_both_led_sources():
     assert max(spread[:3] + spread[4:]) < 0.01
     with pytest.raises(ValueError):
         spread_over_sources({1.2: errors[1.2]}, 1)
+
+
+# Level-1 edges of one channel: ramps of 1 ns, times in ns after each ON edge
+START = 200e-9
+STOP = 300e-9
+DC = 2.5e-3
+PAD = 5e-12
+
+
+def ramp(time, begin, length=1e-9):
+    return np.clip((time - begin) / length, 0.0, 1.0)
+
+
+def steering(make=(1.0, 1.5), brk=(1.5, 1.0), on_scale=1.0, reverse=None, time=None):
+    """Switch currents, LED current, OUT and ID of an ideal channel; make and brk give when the output and dump ramps begin."""
+    time = np.arange(0, 500e-9, 0.01e-9) if time is None else time
+    on = on_scale * (ramp(time, START + make[0] * 1e-9) - ramp(time, STOP + brk[0] * 1e-9))
+    dump = 1.0 - ramp(time, START + make[1] * 1e-9) + ramp(time, STOP + brk[1] * 1e-9)
+    led = ramp(time, START + 2e-9) - ramp(time, STOP + 1.5e-9)
+
+    # ID from 1.70 V to 1.95 V with an 80 mV dip at the make edge, OUT from 1.45 V to 1.90 V
+    dip = 0.08 * (ramp(time, START + 1e-9, 0.5e-9) - ramp(time, START + 1.5e-9, 0.5e-9))
+    node = 1.70 + 0.25 * (ramp(time, START + 2e-9) - ramp(time, STOP + 1.5e-9)) - dip
+    out = 1.45 + 0.45 * led
+    if reverse is not None:
+        out = np.where((time >= START + reverse[0] * 1e-9) & (time < START + reverse[1] * 1e-9), 2.5, out)
+    channel = {"led": DC * led, "out": out, "id": node, "output": DC * on, "dump": DC * dump}
+    return time, channel
+
+
+def test_edges_of_make_before_break():
+    figures = edge_figures(*steering(), DC, START, STOP, PAD)
+
+    # Both switches carry the full current for 0.5 ns at each edge, so ID gives 0.5 ns of current
+    assert figures["q_id_make_pc"] == pytest.approx(-1.25, abs=0.01)
+    assert figures["q_id_make_pct"] == pytest.approx(-0.5, abs=0.005)
+    assert figures["q_id_break_pc"] == pytest.approx(-1.25, abs=0.01)
+    assert figures["overlap_make_ns"] == pytest.approx(1.3, abs=0.01)
+    assert figures["overlap_break_ns"] == pytest.approx(1.3, abs=0.01)
+    assert figures["width_err_ns"] == pytest.approx(-0.5, abs=0.01)
+    assert figures["id_dip_mv"] == pytest.approx(80.0, abs=0.1)
+    assert figures["id_swing_mv"] == pytest.approx(250.0, abs=0.1)
+    assert figures["q_pad_pc"] == pytest.approx(2.25, abs=0.001)
+    assert figures["i_step_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_gap_reads_negative_and_charges_id():
+    figures = edge_figures(*steering(make=(1.5, 0.0), brk=(0.0, 1.5)), DC, START, STOP, PAD)
+    assert figures["overlap_make_ns"] == pytest.approx(-0.7, abs=0.01)
+    assert figures["overlap_break_ns"] == pytest.approx(-0.7, abs=0.01)
+    assert figures["q_id_make_pct"] == pytest.approx(1.5, abs=0.005)
+    assert figures["q_id_break_pct"] == pytest.approx(1.5, abs=0.005)
+
+
+def test_a_current_step_is_not_counted_as_id_charge():
+    figures = edge_figures(*steering(on_scale=0.99), DC, START, STOP, PAD)
+    assert figures["i_step_pct"] == pytest.approx(-1.0, abs=1e-6)
+
+    # Only the current between the ON edge and the switch's own ramp is counted, a few ns of 1 %
+    assert figures["q_id_make_pct"] == pytest.approx(-0.5, abs=0.03)
+    assert figures["q_id_break_pct"] == pytest.approx(-0.5, abs=0.03)
+
+
+def test_reversed_output_current_takes_its_sign_from_the_nodes():
+    plain = edge_figures(*steering(), DC, START, STOP, PAD)
+    reversed_ = edge_figures(*steering(reverse=(1.0, 1.5)), DC, START, STOP, PAD)
+
+    # From 1.0 to 1.5 ns the output ramps to half the current, 0.125 ns of it, and flows from OUT into ID
+    assert reversed_["q_id_make_pct"] - plain["q_id_make_pct"] == pytest.approx(0.25, abs=0.005)
+    assert reversed_["overlap_make_ns"] == pytest.approx(plain["overlap_make_ns"])
+
+
+def test_dip_is_taken_below_the_lower_level():
+    time, channel = steering()
+    channel["id"] = 3.65 - channel["id"]
+    figures = edge_figures(time, channel, DC, START, STOP, PAD)
+    assert figures["id_swing_mv"] == pytest.approx(-250.0, abs=0.1)
+    assert figures["id_dip_mv"] == pytest.approx(0.0, abs=1e-6)
+
+    # An undershoot below the on-level once ID has fallen to it
+    channel["id"] = channel["id"] - 0.03 * (ramp(time, START + 5e-9) - ramp(time, START + 6e-9))
+    assert edge_figures(time, channel, DC, START, STOP, PAD)["id_dip_mv"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_edges_without_a_crossing_raise():
+    time, channel = steering()
+    stuck = dict(channel, dump=np.full_like(time, DC))
+    with pytest.raises(ValueError, match="falling crossing"):
+        edge_figures(time, stuck, DC, START, STOP, PAD)
+    dark = dict(channel, led=np.zeros_like(time))
+    with pytest.raises(ValueError, match="rising crossing"):
+        edge_figures(time, dark, DC, START, STOP, PAD)
+    late = dict(channel, output=DC * (ramp(time, START + 60e-9) - ramp(time, STOP + 1.5e-9)))
+    with pytest.raises(ValueError):
+        edge_figures(time, late, DC, START, STOP, PAD)
+
+
+def test_worst_edges_over_channels():
+    channels = [edge_figures(*steering(), DC, START, STOP, PAD),
+                edge_figures(*steering(make=(1.5, 0.0), brk=(0.0, 1.5)), DC, START, STOP, PAD)]
+    for order in (channels, channels[::-1]):
+        worst = worst_edges(order)
+        assert worst["overlap_make_ns"] == pytest.approx(1.3, abs=0.01)
+        assert worst["overlap_make_min_ns"] == pytest.approx(-0.7, abs=0.01)
+        assert worst["overlap_break_min_ns"] == pytest.approx(-0.7, abs=0.01)
+        assert worst["q_id_make_pct"] == pytest.approx(1.5, abs=0.005)
+        assert worst["id_dip_mv"] == pytest.approx(80.0, abs=0.1)
+    with pytest.raises(ValueError):
+        worst_edges([])

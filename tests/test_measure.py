@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from cleandot.measure import (average, channel_sigma_pct, dac_figures, error_pct, integral, read_raw, read_wrdata,
-                              regulation_pct, settle_time, signed_worst, spread_pct, target_errors)
+from cleandot.measure import (average, channel_sigma_pct, crossing, dac_figures, error_pct, integral, minimum, read_raw,
+                              read_wrdata, regulation_pct, settle_time, signed_worst, spread_pct, target_errors)
 
 
 def test_integral_of_a_pulse():
@@ -23,6 +23,44 @@ def test_window_outside_the_run_raises():
         integral(time, time, 0.5, 1.5)
     with pytest.raises(ValueError):
         integral(time, time, 0.5, 0.5)
+
+
+def test_crossings_of_a_triangle():
+    time = np.linspace(0, 4, 5)
+    value = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert crossing(time, value, 0.5, 0, 4, rising=True) == pytest.approx(0.25)
+    assert crossing(time, value, 0.5, 0, 4, rising=True, last=True) == pytest.approx(2.25)
+    assert crossing(time, value, 0.5, 0, 4, rising=False) == pytest.approx(1.75)
+    assert crossing(time, value, 0.5, 0, 4, rising=False, last=True) == pytest.approx(3.75)
+    assert crossing(time, value, 0.5, 1.5, 4, rising=True) == pytest.approx(2.25)
+    assert crossing(time, value, 1.5, 0.5, 1.5, rising=False) == pytest.approx(1.25)
+
+
+def test_a_missing_crossing_raises():
+    time = np.linspace(0, 4, 5)
+    value = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    with pytest.raises(ValueError, match="no rising crossing"):
+        crossing(time, value, 2.5, 0, 4, rising=True)
+    with pytest.raises(ValueError, match="no falling crossing"):
+        crossing(time, value, 0.5, 0, 1.5, rising=False)
+    with pytest.raises(ValueError):
+        crossing(time, value, 0.5, 3, 5, rising=True)
+
+
+def test_crossing_counts_a_sample_at_the_level_once():
+    time = np.linspace(0, 2, 3)
+    assert crossing(time, [0.0, 1.0, 2.0], 1.0, 0, 2, rising=True) == pytest.approx(1.0)
+    assert crossing(time, [2.0, 0.5, 1.0], 1.0, 0, 2, rising=True, last=True) == pytest.approx(2.0)
+    with pytest.raises(ValueError):
+        crossing(time, [2.0, 1.0, 2.0], 1.0, 0, 2, rising=False)
+
+
+def test_minimum_includes_the_window_ends():
+    time = np.linspace(0, 4, 5)
+    value = np.array([3.0, 2.0, 1.0, 2.0, 3.0])
+    assert minimum(time, value, 0, 4) == 1.0
+    assert minimum(time, value, 0.5, 1.5) == pytest.approx(1.5)
+    assert minimum(time, -value, 0, 4) == -3.0
 
 
 @pytest.mark.parametrize("values, worst", [([1.0, -3.0], -3.0), ([-3.0, 1.0], -3.0), ([3.0, -1.0], 3.0), ([-1.0, 3.0], 3.0)])

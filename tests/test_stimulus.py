@@ -71,3 +71,17 @@ def test_each_copy_has_its_own_pins_and_led_source():
 def test_pulse_drive_rejects_bad_pulses(pulses):
     with pytest.raises(ValueError):
         stimulus.pulse_spice(pulses)
+
+
+def test_diode_loads_keep_the_plain_sources_and_add_a_replica_each():
+    plain = stimulus.pulse_spice()
+    text = stimulus.pulse_spice(diode=True)
+    assert text.startswith("* ON drive and LED loads, each behind a diode, of the pulse bench")
+    assert plain.split("\n")[1:3] == text.split("\n")[1:3] and ".param vled=1.2\n" in text
+    assert ".model led_diode D\n.param irep={range_hi > 0.5 ? 0.0025 : 0.00125}\n" in text
+    for side in stimulus.SIDES:
+        assert f"Irep_{side} 0 rep_{side} {{irep}}\nDrep_{side} rep_{side} 0 led_diode\nEcat_{side} cat_{side} led_{side} rep_{side} 0 -1\n" in text
+    for n in range(8):
+        assert f"Cpad_a{n} OUT{n} 0 5p\nDled_a{n} OUT{n} da{n} led_diode\nRled_a{n} da{n} la{n} 200\nVled_a{n} la{n} cat_a 0\n" in text
+        assert f"Dled_b{n} OUTB{n} db{n} led_diode\nRled_b{n} db{n} lb{n} 200\nVled_b{n} lb{n} cat_b 0\n" in text
+    assert "Dled" not in plain and text.count("Dled_") == 16

@@ -119,7 +119,7 @@ Gray level L is loaded as code L - 1. Words are shifted in on each rising CLK wh
 
 Every source unit is a 5 V PMOS of W = 30 um and L = 2.5 um carrying 20 uA (10 uA in the low range), written in the schematics as two fingers of 15 um, as drawn. The whole-driver netlist holds 630 analog devices and 276 standard cells of 3,476 transistors, and 1,116 source units, 282 of them in the core (counted by `python3 scripts/count_devices.py` after `make seq`).
 
-The benches are in benches/. Plain ngspice decks hold the DC and transient runs, and the Python commands (trim.py, led.py, startup.py, loop.py, chain.py) build their decks from the netlists that sign-off hands them. waves.py and pulse_charge.py read the transient runs' waveforms. The measurements they use are in the cleandot package, with tests in tests/.
+The benches are in benches/. Plain ngspice decks hold the DC and transient runs, and the Python commands (trim.py, led.py, startup.py, loop.py, chain.py) build their decks from the netlists that sign-off hands them. waves.py and pulse_charge.py read the transient runs' waveforms. pulse_charge.py also measures both edges of every channel's level-1 pulse: the charge that ID takes, from the drain currents of XSWO and XSWD, the two switches' overlap, ID's dip and swing, the width error, the pad charge and the step in the channel current. `make edge-budget` tabulates them against the edge budget in doc/edge_budget.md. The measurements they use are in the cleandot package, with tests in tests/.
 
 Newton's method does not converge on the analog top level from zero, nor, with the extracted core, from any state but the running state itself, so every operating point of a bench starts from seeds of the running state. `make nodeset` solves that state from scratch at each corner, range, supply and temperature of the benches and at the chip codes that the trim and LED benches solve, and writes it to benches/fixture/nodeset_grid.json for the command benches and to benches/fixture/nodeset*.spice for the plain decks. Rerun it after a change to a cell or to the layout: a seed that no longer fits costs time (gmin stepping), not accuracy. The start-up bench seeds its target the same way, or off the grid from a few nodes of the intended state, checks it against the nominal current, and ramps every node from zero, so that a stuck state cannot pass. doc/failures.md says why.
 The design review and its covering runs are in doc/design_review.rst, and the failures met on the way in doc/failures.md.
@@ -201,6 +201,8 @@ These make targets run longer sweeps and write their records under runs/, misses
 | `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
 | `make chain` | the reference chain, master and one channel at tt, 100 mismatch samples in both ranges | runs/chain.md (commit 26a2732) | chain_sigma 0.752 % (low range), over its 0.75 % budget and listed in signoff/pending |
 | `make nodeset` | the analog top level from scratch at 192 points (3 corners, both ranges, 3 supplies, 3 temperatures at mid codes and at the trimmed chip code, 16 chip codes at 3.3 V and 27 C), the seeds of every bench's operating point | benches/fixture/nodeset_grid.json, benches/fixture/nodeset*.spice | |
+| `make edge-budget` | no simulation: the pulse bench's edge figures, one row a corner, range and LED source, from runs/signoff/figures.csv and from runs/edge_before/figures.csv, the record on outsw before the switch redesign | doc/edge_budget.md | |
+| `make pulse-diode` | the pulse bench with a plain diode in series with each LED in the bench fixture, OUT's on-level matched to the plain LED's, at tt, slow and fast, both ranges | runs/pulse_diode.md | |
 | `make bench-cost` | no simulation: every row's worst value in runs/signoff/ against the record committed at 1367f24 (the CI run of 2e1c759) | runs/bench_cost.md | |
 | `make signoff` | `signoff run signoff/cleandot.toml` whole, then its record | runs/signoff.md, runs/signoff/ | |
 | `make record` | no simulation: the records of the last `.ci/run` in this clone | runs/signoff.md, runs/signoff/, runs/core.md, runs/core/ | |
