@@ -200,7 +200,7 @@ These make targets run longer sweeps and write their records under runs/, misses
 | `make pex` | signoff/core.toml, and the rows that hold the extracted core (untrimmed, trim, pixel, led) | build/signoff/ | |
 | `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
 | `make chain` | the reference chain, master and one channel at tt, 100 mismatch samples in both ranges | runs/chain.md (commit 26a2732) | chain_sigma 0.752 % (low range), over its 0.75 % budget and listed in signoff/pending |
-| `make nodeset` | the analog top level from scratch at 192 points (3 corners, both ranges, 3 supplies, 3 temperatures at mid codes and at the trimmed chip code, 16 chip codes at 3.3 V and 27 C), the seeds of every bench's operating point | benches/fixture/nodeset_grid.json, benches/fixture/nodeset*.spice | |
+| `make nodeset` | the analog top level from scratch at 272 points (3 corners, both ranges, 3 supplies, 3 temperatures at mid codes and at the trimmed chip code and its two neighbours, 16 chip codes at 3.3 V and 27 C), the seeds of every bench's operating point | benches/fixture/nodeset_grid.json, benches/fixture/nodeset*.spice | |
 | `make edge-budget` | no simulation: the pulse bench's edge figures, one row a corner, range and LED source, from runs/signoff/figures.csv and from runs/edge_before/figures.csv, the record on outsw before the switch redesign | doc/edge_budget.md | |
 | `make pulse-diode` | the pulse bench with a plain diode in series with each LED in the bench fixture, OUT's on-level matched to the plain LED's, at tt, slow and fast, both ranges | runs/pulse_diode.md | |
 | `make bench-cost` | no simulation: every row's worst value in runs/signoff/ against the record committed at 1367f24 (the CI run of 2e1c759) | runs/bench_cost.md | |
@@ -225,7 +225,7 @@ CI keeps each configuration's output in build/ci/cleandot.log and build/ci/core.
 
 The table is copied from the "Continuous integration" table of runs/signoff.md, the record of a clean-clone `.ci/run` at commit 772f425 with nothing else on the machine. The CPU sum is within the 150 CPU minutes that CI is budgeted and near the 120-minute goal; on a 2-core machine it is about 63 minutes. The wall time is 20 s over the 25 minutes that CI is budgeted on 8 cores, so that item stands in signoff/pending until a run within it is recorded. Of that run's 1,520 s, 317 s came after every row was judged, while the removed-PTAT fault reran its six start-up runs one after another. The start-up bench has since seeded its target from the running state, which took its CPU at tt from 40 to 27 s a run with the same settle times.
 
-Every bench has a CPU allotment in benches/cpu_allotments.toml, and tests/test_record.py holds their sum to 150 CPU minutes. power_save is held for the wake and standby benches and the line bench's sleep half, which must fit in it. `make record` writes the CPU by bench into runs/signoff.md from each run folder's cpu_s (a deck's ngspice process, or a command bench with the simulators it waited for). The measured column below is that table of the run at 772f425, whose own allotment column held the allotments of that commit; trim_mismatch's allotment counts on the seeds of the chip codes either side of the trimmed one, which the next `make nodeset` adds (its samples at chip code 14 took 31 s, against 16 s at the seeded code 13).
+Every bench has a CPU allotment in benches/cpu_allotments.toml, and tests/test_record.py holds their sum to 150 CPU minutes. power_save is held for the wake and standby benches and the line bench's sleep half, which must fit in it. `make record` writes the CPU by bench into runs/signoff.md from each run folder's cpu_s (a deck's ngspice process, or a command bench with the simulators it waited for). The measured column below is that table of the run at 772f425, whose own allotment column held the allotments of that commit; trim_mismatch's allotment counts on the seeds of the chip codes either side of the trimmed one, which `make nodeset` has since added (its samples at chip code 14 took 31 s, against 16 s at the seeded code 13).
 
 | Bench | Runs | CPU s, run of 772f425 | Allotment s |
 |---|---|---|---|

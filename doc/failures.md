@@ -128,3 +128,7 @@ With noopiter set, every .dc point after the first went to gmin stepping, and th
 
 ## A level-1 pulse follows the break before it
 The first pulse bench that held both LED sources ran one copy of the analog top level and stepped its LED source between two lines. Its 1.7 V level-1 charge read -2.79 % and -1.58 % in the two orders, against -2.31 % from a settled dump state, because the charge depends on a break 200 to 300 ns earlier. The bench now holds two copies, one at each LED source, each from its settled dump state.
+
+## OUT rests at 0 V behind a real LED
+
+The pulse bench models each LED as 200 ohm to a source, so between pulses OUT sits at the source and the pad holds its charge. With a plain diode in series with each LED (runs/pulse_diode.md, commit 785a7a0, outsw before the dump level tracked OUT), OUT rested at 0.000 V before the level-1 pulse at every corner: outsw's OUT bleed, which sinks the charge that the VDDA ramp couples into OUT, pulls it down, and the diode blocks the current that held it up. Every make edge then charges the 5 pF pad from 0 V (7.1 to 11.3 pC against 1.1 to 2.8 pC with the plain LED), and the level-1 charge fell to -8.93 % at tt and -9.65 % at slow in the low range, against +1.14 and -2.32 % with the plain LED. Level 16 moved by less than 0.2 %. The specification's LED model has no diode, so no row of signoff/ sees this. It stands in signoff/pending until OUT is held near the LED's knee between pulses.
