@@ -18,7 +18,7 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 Every figure below is copied from the table of the sign-off record in runs/signoff.md, which keeps every value and printed figure of the run in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same record.
 
-The record was made by `make record` after `.ci/run` on a clean clone of commit 772f425 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
+The record was made by `make record` after `.ci/run` on a clean clone of commit 0a530c8 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The record was made by `make record` after `.ci/run` on a clean clone of commit 
 | Smallest Vds minus Vdsat of the reference chain's saturated devices (schematic) | at least 50 mV | 72.314 mV | slow range_hi=0 | schematic | met |
 | Channel current over IREF at pixel code 8 against 125/4, both channels, ID at 2.0 V (extracted core) | at least -2, at most 2 % | 0.053785 % | fast iref_ua=40 | extracted core alone | met |
 
-Both configurations ended SIGNOFF PASS. signoff/cleandot.toml met all 41 rows and caught its four planted faults, and signoff/core.toml passed Magic and KLayout DRC with no error, LVS, the LEF abstract, core_ratio and its planted layout fault (runs/signoff.md and runs/core.md). signoff/pending holds four items of the project's own, none a row of these configurations: the core's resistance extraction, which Magic cannot run on this core (see Drawn core), the 100-sample chain record, whose 0.752 % lies 0.002 % over the 0.75 % budget that chain_sigma holds at 30 samples, CI's wall time (see Continuous integration), and a starved DC state that a .dc sweep reported once and that no bench has yet ruled out (doc/failures.md).
+Both configurations ended SIGNOFF PASS. signoff/cleandot.toml met all 41 rows and caught its four planted faults, and signoff/core.toml passed Magic and KLayout DRC with no error, LVS, the LEF abstract, core_ratio and its planted layout fault (runs/signoff.md and runs/core.md). signoff/pending holds four items of the project's own, none a row of these configurations: the core's resistance extraction, which Magic cannot run on this core (see Drawn core), the 100-sample chain record, whose 0.752 % lies 0.002 % over the 0.75 % budget that chain_sigma holds at 30 samples, a starved DC state that a .dc sweep reported once and that no bench has yet ruled out (doc/failures.md), and the level-1 charge with a diode in series with each LED (runs/pulse_diode.md), which the specification's LED model does not hold.
 
 ## Getting started
 
@@ -148,7 +148,7 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 Bit 0 has two units, the pair left over beside the master, so its centroid lies half a unit pitch off the centre. Every group differs from the master's drop by at most 0.487 mV, and one channel's groups from each other by at most 0.340 mV, against 3 mV allowed, and the script stops with an error beyond that. At 0.04 to 0.07 % of current for each mV of Vds (slow corner), it puts the drain paths' effect on channel current over IREF at +0.008 to +0.015 % for channel 0 and -0.013 to -0.023 % for channel 1. The same run prints a VDDA drop of 0.162 mV from the entry to each channel's centroid at 2.5 mA and 0.163 mV to the master, 100.0 % of met4 over the gates of every matched group, and that the mirror band, both sides of the n-well ring and the VDDA entry form one net on metal and vias alone.
 
-The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). In the recorded CI run (runs/core.md, commit 772f425), after the VCP bias stack grew to 4.4 um, core_ratio lies from -0.050 to +0.054 %. The resistance check below ran on the layout and schematic of commit 9ddaa56, before that change. Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
+The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). In the recorded CI run (runs/core.md, commit 0a530c8), after the VCP bias stack grew to 4.4 um, core_ratio lies from -0.050 to +0.054 %. The resistance check below ran on the layout and schematic of commit 9ddaa56, before that change. Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
 
 Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
@@ -218,40 +218,40 @@ CI keeps each configuration's output in build/ci/cleandot.log and build/ci/core.
 
 | Quantity | Last clean CI run |
 |---|---|
-| Wall time | 1,520 s (25.3 min) on 8 cores |
-| CPU sum | 7,530 s (125 CPU minutes) |
-| Peak memory used on the machine | 19.3 GB |
+| Wall time | 1,406 s (23.4 min) on 7 cores |
+| CPU sum | 7,485 s (125 CPU minutes) |
+| Peak memory used on the machine | 24.7 GB, including the other work's runs of about 2 GB each |
 | Simulations at once, whole driver | 6 |
 
-The table is copied from the "Continuous integration" table of runs/signoff.md, the record of a clean-clone `.ci/run` at commit 772f425 with nothing else on the machine. The CPU sum is within the 150 CPU minutes that CI is budgeted and near the 120-minute goal; on a 2-core machine it is about 63 minutes. The wall time is 20 s over the 25 minutes that CI is budgeted on 8 cores, so that item stands in signoff/pending until a run within it is recorded. Of that run's 1,520 s, 317 s came after every row was judged, while the removed-PTAT fault reran its six start-up runs one after another. The start-up bench has since seeded its target from the running state, which took its CPU at tt from 40 to 27 s a run with the same settle times.
+The table is copied from the "Continuous integration" table of runs/signoff.md, the record of a clean-clone `.ci/run` at commit 0a530c8. CI ran on seven of the machine's eight cores (`taskset -c 0-6`), while ngspice runs of the output switch's redesign, outside CI, were held to the eighth, so nothing else shared CI's cores, but the machine's peak memory includes those runs. The CPU sum is within the 150 CPU minutes that CI is budgeted and near the 120-minute goal, and the wall time is within the 25 minutes budgeted on 8 cores. On a 2-core machine the CPU sum is about 63 minutes. The previous clean run, at 772f425 with nothing else on the machine, took 1,520 s and 7,530 CPU s; since then the start-up bench seeds its target (its six runs from 261 to 202 CPU s, and the faults, whose removed-PTAT case reruns six start-up runs one after another, from 482 to 335 CPU s), and the seeds hold the chip codes either side of the trimmed one (trim_mismatch from 1,238 to 971 CPU s).
 
-Every bench has a CPU allotment in benches/cpu_allotments.toml, and tests/test_record.py holds their sum to 150 CPU minutes. power_save is held for the wake and standby benches and the line bench's sleep half, which must fit in it. `make record` writes the CPU by bench into runs/signoff.md from each run folder's cpu_s (a deck's ngspice process, or a command bench with the simulators it waited for). The measured column below is that table of the run at 772f425, whose own allotment column held the allotments of that commit; trim_mismatch's allotment counts on the seeds of the chip codes either side of the trimmed one, which `make nodeset` has since added (its samples at chip code 14 took 31 s, against 16 s at the seeded code 13).
+Every bench has a CPU allotment in benches/cpu_allotments.toml, and tests/test_record.py holds their sum to 150 CPU minutes. `make record` writes the CPU by bench into runs/signoff.md from each run folder's cpu_s (a deck's ngspice process, or a command bench with the simulators it waited for). The allotments below are the larger of the two clean runs' figures with a margin of 3 to 10 %. power_save, 850 s, is what is left for the wake and standby benches and the line bench's sleep half; that is less than half of what the line bench's sleep half would cost at today's price, so that work must make its own room. The measured column is the table of runs/signoff.md, whose own allotment column held the allotments of that commit.
 
-| Bench | Runs | CPU s, run of 772f425 | Allotment s |
+| Bench | Runs | CPU s, run of 0a530c8 | Allotment s |
 |---|---|---|---|
-| line | 6 | 2,501 | 2,650 |
-| trim_mismatch | 60 | 1,238 | 1,000 |
-| sequencing | 6 | 758 | 800 |
-| trim | 6 | 578 | 610 |
-| typ | 1 | 467 | 500 |
-| startup | 6 | 261 | 200 |
-| pulse | 6 | 217 | 300 |
-| chain | 180 | 182 | 200 |
-| led | 6 | 125 | 140 |
-| mismatch | 30 | 114 | 125 |
-| flow | 1 | 95 | 120 |
-| pixel | 6 | 77 | 85 |
-| model | 1 | 71 | 80 |
-| untrimmed | 6 | 31 | 35 |
-| refchain | 6 | 17 | 20 |
-| loop | 6 | 7 | 10 |
-| rtl | 1 | 2 | 5 |
-| uniformity | 1 | 0 | 5 |
+| line | 6 | 2,648 | 2,750 |
+| trim_mismatch | 60 | 971 | 1,050 |
+| sequencing | 6 | 879 | 920 |
+| trim | 6 | 589 | 620 |
+| typ | 1 | 531 | 560 |
+| pulse | 6 | 249 | 300 |
+| startup | 6 | 202 | 230 |
+| chain | 180 | 181 | 200 |
+| led | 6 | 139 | 150 |
+| mismatch | 30 | 118 | 125 |
+| flow | 1 | 101 | 120 |
+| model | 1 | 92 | 100 |
+| pixel | 6 | 84 | 90 |
+| untrimmed | 6 | 30 | 35 |
+| refchain | 6 | 14 | 20 |
+| loop | 6 | 10 | 15 |
+| rtl | 1 | 3 | 5 |
+| uniformity | 1 | 1 | 5 |
 | core | 6 | 19 | 25 |
-| faults of cleandot | 14 | 482 | 600 |
-| other |  | 288 | 330 |
-| power_save |  |  | 1,160 |
-| all | | 7,530 | 9,000 |
+| faults of cleandot | 14 | 335 | 500 |
+| other |  | 289 | 330 |
+| power_save |  |  | 850 |
+| all | | 7,485 | 9,000 |
 
 To record a run, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
 

@@ -7,8 +7,8 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | Run | |
 |---|---|
 | Command | `signoff run -j 6 signoff/cleandot.toml` |
-| Recorded at commit | 772f425 |
-| Finished | 2026-12-25 13:25 UTC |
+| Recorded at commit | 0a530c8 |
+| Finished | 2026-12-25 16:54 UTC |
 | Rows not met | 0 |
 | Verdict | SIGNOFF PASS cleandot: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 
@@ -21,10 +21,10 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | liberty | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
 | arcs | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
 | reference | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
-| spec | pass | 41 of 41 | 1148.8 |  | vtoi, chipdac, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, mirror, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, chsrc, outsw, sky130_fd_sc_hd__nor2b_1 and 13 more: simulated from the SPICE netlist, with no layout extracted; function_typical: the sixteen-level run is the long one, and every corner runs the line bench; supply_current: the specification bounds the supply current at typical only; vtoi, chipdac, mirror: simulated from the SPICE netlist, with no layout extracted; model_pixel: the specification asks for the model's agreement at typical; stretch row uniformity_192, met: 1.6298 % (at most 3) at tt; logic_bench: an RTL simulation, which no corner bears on; logic_checked: an RTL simulation, which no corner bears on; logic_reset: an RTL simulation, which no corner bears on; flow_violations: the flow script times both corners itself and prints their figures; flow_setup_slow: the flow script times both corners itself and prints their figures; flow_hold_slow: the flow script times both corners itself and prints their figures; flow_setup_fast: the flow script times both corners itself and prints their figures; flow_hold_fast: the flow script times both corners itself and prints their figures; flow_derate: the flow script times both corners itself and prints their figures; off_charge_typ: the sixteen-level run is the long one, and every corner runs the line bench; trimmed_mismatch: the slow corner needs the most chip trim, so the master's mismatch can push it past the range there; vtoi, chipdac, mirror, chsrc: simulated from the SPICE netlist, with no layout extracted; commands that simulate no corner: uniformity (a record of the model at its nominal parameters, which simulates no block), rtl (an RTL simulation in Icarus, which no process, supply or temperature corner bears on), flow (the flow script times the layout at the slow and fast Liberty corners itself and prints both); the project's own commands, whose figures are taken as printed: trim, led, loop, startup, model, uniformity, rtl, flow and 2 more |
+| spec | pass | 41 of 41 | 1168.6 |  | vtoi, chipdac, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, mirror, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, chsrc, outsw, sky130_fd_sc_hd__nor2b_1 and 13 more: simulated from the SPICE netlist, with no layout extracted; function_typical: the sixteen-level run is the long one, and every corner runs the line bench; supply_current: the specification bounds the supply current at typical only; vtoi, chipdac, mirror: simulated from the SPICE netlist, with no layout extracted; model_pixel: the specification asks for the model's agreement at typical; stretch row uniformity_192, met: 1.6298 % (at most 3) at tt; logic_bench: an RTL simulation, which no corner bears on; logic_checked: an RTL simulation, which no corner bears on; logic_reset: an RTL simulation, which no corner bears on; flow_violations: the flow script times both corners itself and prints their figures; flow_setup_slow: the flow script times both corners itself and prints their figures; flow_hold_slow: the flow script times both corners itself and prints their figures; flow_setup_fast: the flow script times both corners itself and prints their figures; flow_hold_fast: the flow script times both corners itself and prints their figures; flow_derate: the flow script times both corners itself and prints their figures; off_charge_typ: the sixteen-level run is the long one, and every corner runs the line bench; trimmed_mismatch: the slow corner needs the most chip trim, so the master's mismatch can push it past the range there; vtoi, chipdac, mirror, chsrc: simulated from the SPICE netlist, with no layout extracted; commands that simulate no corner: uniformity (a record of the model at its nominal parameters, which simulates no block), rtl (an RTL simulation in Icarus, which no process, supply or temperature corner bears on), flow (the flow script times the layout at the slow and fast Liberty corners itself and prints both); the project's own commands, whose figures are taken as printed: trim, led, loop, startup, model, uniformity, rtl, flow and 2 more |
 | rebuilt | n/a | 0 of 0 | 0.0 |  | no [[rebuilt]] view is listed |
 | goals | n/a | 0 of 0 | 0.0 |  | no [[goal]] has a bound |
-| faults | pass | 4 of 4 | 319.6 |  |  |
+| faults | pass | 4 of 4 | 183.0 |  |  |
 
 ## Faults
 
@@ -91,15 +91,15 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 
 ## Continuous integration
 
-`.ci/run` at commit 772f425 on a clean tree, measured by CI itself and written to build/ci/.
+`.ci/run` at commit 0a530c8 on a clean tree, measured by CI itself and written to build/ci/.
 
 | Quantity | Value |
 |---|---|
-| Started | 2026-12-25T13:05:48Z |
-| Wall time | 1,520 s (25.3 min) |
-| CPU sum, user plus system of every process that CI waited for | 7,530 s (125 CPU minutes, 7,074 s user, 456 s system) |
-| Peak memory used on the machine, total less available | 19.3 GB at 252 s (0.4 GB at the first sample, 300 samples 5 s apart, 25.3 GB installed) |
-| Cores | 8 |
+| Started | 2026-12-25T16:34:09Z |
+| Wall time | 1,406 s (23.4 min) |
+| CPU sum, user plus system of every process that CI waited for | 7,485 s (125 CPU minutes, 7,021 s user, 464 s system) |
+| Peak memory used on the machine, total less available | 24.7 GB at 386 s (2.7 GB at the first sample, 277 samples 5 s apart, 25.3 GB installed) |
+| Cores | 7 |
 | Simulations at once, whole driver | 6 |
 
 ## CPU by bench
@@ -108,29 +108,29 @@ Every bench run prints its CPU seconds as cpu_s: a deck for its ngspice process 
 
 | Bench | Configuration | Runs | CPU s | Allotment s | |
 |---|---|---|---|---|---|
-| line | signoff/cleandot.toml | 6 | 2,501 | 2,400 | over |
-| trim_mismatch | signoff/cleandot.toml | 60 | 1,238 | 500 | over |
-| sequencing | signoff/cleandot.toml | 6 | 758 | 600 | over |
-| trim | signoff/cleandot.toml | 6 | 578 | 250 | over |
-| typ | signoff/cleandot.toml | 1 | 467 | 450 | over |
-| startup | signoff/cleandot.toml | 6 | 261 | 300 | within |
-| pulse | signoff/cleandot.toml | 6 | 217 | 700 | within |
-| chain | signoff/cleandot.toml | 180 | 182 | 300 | within |
-| led | signoff/cleandot.toml | 6 | 125 | 200 | within |
-| mismatch | signoff/cleandot.toml | 30 | 114 | 150 | within |
-| flow | signoff/cleandot.toml | 1 | 95 | 300 | within |
-| pixel | signoff/cleandot.toml | 6 | 77 | 100 | within |
-| model | signoff/cleandot.toml | 1 | 71 | 60 | over |
-| untrimmed | signoff/cleandot.toml | 6 | 31 | 60 | within |
-| refchain | signoff/cleandot.toml | 6 | 17 | 30 | within |
-| loop | signoff/cleandot.toml | 6 | 7 | 30 | within |
-| rtl | signoff/cleandot.toml | 1 | 2 | 60 | within |
-| uniformity | signoff/cleandot.toml | 1 | 0 | 10 | within |
-| core | signoff/core.toml | 6 | 19 | 20 | within |
-| faults of cleandot | signoff/cleandot.toml | 14 | 482 | 300 | over |
-| other | build, tests, datasheet, layout checks, extraction and sign-off itself |  | 288 | 900 | within |
-| power_save | not run | | | 1,200 | held for later benches |
-| all | | | 7,530 | 8,920 | within |
+| line | signoff/cleandot.toml | 6 | 2,648 | 2,650 | within |
+| trim_mismatch | signoff/cleandot.toml | 60 | 971 | 1,000 | within |
+| sequencing | signoff/cleandot.toml | 6 | 879 | 800 | over |
+| trim | signoff/cleandot.toml | 6 | 589 | 610 | within |
+| typ | signoff/cleandot.toml | 1 | 531 | 500 | over |
+| pulse | signoff/cleandot.toml | 6 | 249 | 300 | within |
+| startup | signoff/cleandot.toml | 6 | 202 | 200 | over |
+| chain | signoff/cleandot.toml | 180 | 181 | 200 | within |
+| led | signoff/cleandot.toml | 6 | 139 | 140 | within |
+| mismatch | signoff/cleandot.toml | 30 | 118 | 125 | within |
+| flow | signoff/cleandot.toml | 1 | 101 | 120 | within |
+| model | signoff/cleandot.toml | 1 | 92 | 80 | over |
+| pixel | signoff/cleandot.toml | 6 | 84 | 85 | within |
+| untrimmed | signoff/cleandot.toml | 6 | 30 | 35 | within |
+| refchain | signoff/cleandot.toml | 6 | 14 | 20 | within |
+| loop | signoff/cleandot.toml | 6 | 10 | 10 | over |
+| rtl | signoff/cleandot.toml | 1 | 3 | 5 | within |
+| uniformity | signoff/cleandot.toml | 1 | 1 | 5 | within |
+| core | signoff/core.toml | 6 | 19 | 25 | within |
+| faults of cleandot | signoff/cleandot.toml | 14 | 335 | 600 | within |
+| other | build, tests, datasheet, layout checks, extraction and sign-off itself |  | 289 | 330 | within |
+| power_save | not run | | | 1,160 | held for later benches |
+| all | | | 7,485 | 9,000 | within |
 
 ## Rows
 
@@ -357,10 +357,10 @@ Every bench run prints its CPU seconds as cpu_s: a deck for its ngspice process 
 | trimmed_mismatch | slow range_hi=0 sample 13 | 1.0912 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 14 | -1.4008 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 15 | -1.3056 | % | schematic |
-| trimmed_mismatch | slow range_hi=0 sample 16 | 0.3328 | % | schematic |
+| trimmed_mismatch | slow range_hi=0 sample 16 | 0.3368 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 17 | -1.5176 | % | schematic |
-| trimmed_mismatch | slow range_hi=0 sample 18 | 1.2728 | % | schematic |
-| trimmed_mismatch | slow range_hi=0 sample 19 | 0.9472 | % | schematic |
+| trimmed_mismatch | slow range_hi=0 sample 18 | 1.272 | % | schematic |
+| trimmed_mismatch | slow range_hi=0 sample 19 | 0.9464 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 20 | -1.06 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 21 | 1.2784 | % | schematic |
 | trimmed_mismatch | slow range_hi=0 sample 22 | -0.716 | % | schematic |
@@ -387,10 +387,10 @@ Every bench run prints its CPU seconds as cpu_s: a deck for its ngspice process 
 | trimmed_mismatch | slow range_hi=1 sample 13 | 1.2592 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 14 | -1.5028 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 15 | -1.4312 | % | schematic |
-| trimmed_mismatch | slow range_hi=1 sample 16 | 0.5 | % | schematic |
+| trimmed_mismatch | slow range_hi=1 sample 16 | 0.5032 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 17 | -1.4656 | % | schematic |
-| trimmed_mismatch | slow range_hi=1 sample 18 | 1.2532 | % | schematic |
-| trimmed_mismatch | slow range_hi=1 sample 19 | 1.1136 | % | schematic |
+| trimmed_mismatch | slow range_hi=1 sample 18 | 1.2528 | % | schematic |
+| trimmed_mismatch | slow range_hi=1 sample 19 | 1.1128 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 20 | -1.1932 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 21 | -1.4312 | % | schematic |
 | trimmed_mismatch | slow range_hi=1 sample 22 | -1.026 | % | schematic |
