@@ -201,8 +201,8 @@ These make targets run longer sweeps and write their records under runs/, misses
 | `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
 | `make chain` | the reference chain, master and one channel at tt, 100 mismatch samples in both ranges | runs/chain.md (commit 26a2732) | chain_sigma 0.752 % (low range), over its 0.75 % budget and listed in signoff/pending |
 | `make nodeset` | the analog top level from scratch at 272 points (3 corners, both ranges, 3 supplies, 3 temperatures at mid codes and at the trimmed chip code and its two neighbours, 16 chip codes at 3.3 V and 27 C), the seeds of every bench's operating point | benches/fixture/nodeset_grid.json, benches/fixture/nodeset*.spice | |
-| `make edge-budget` | no simulation: the pulse bench's edge figures, one row a corner, range and LED source, from runs/signoff/figures.csv and from runs/edge_before/figures.csv, the record on outsw before the switch redesign | doc/edge_budget.md | |
-| `make pulse-diode` | the pulse bench with a plain diode in series with each LED in the bench fixture, OUT's on-level matched to the plain LED's, at tt, slow and fast, both ranges | runs/pulse_diode.md | |
+| `make edge-budget` | no simulation: the pulse bench's edge figures, one row a corner, range and LED source, from runs/signoff/figures.csv and from runs/edge_before/figures.csv, the record on outsw before the switch redesign | doc/edge_budget.md (records of 0a530c8 and 785a7a0) | level-1 error -2.66 % and spread 3.69 % in the low range, over the plan's ±2 % and 2 %, listed in signoff/pending |
+| `make pulse-diode` | the pulse bench with a plain diode in series with each LED in the bench fixture, OUT's on-level matched to the plain LED's, at tt, slow and fast, both ranges | runs/pulse_diode.md (commit 785a7a0) | level-1 charge -9.65 % (slow, low range), because OUT rests at 0 V between pulses, listed in signoff/pending |
 | `make bench-cost` | no simulation: every row's worst value in runs/signoff/ against the record committed at 1367f24 (the CI run of 2e1c759) | runs/bench_cost.md | |
 | `make signoff` | `signoff run signoff/cleandot.toml` whole, then its record | runs/signoff.md, runs/signoff/ | |
 | `make record` | no simulation: the records of the last `.ci/run` in this clone | runs/signoff.md, runs/signoff/, runs/core.md, runs/core/ | |

@@ -132,3 +132,7 @@ The first pulse bench that held both LED sources ran one copy of the analog top 
 ## OUT rests at 0 V behind a real LED
 
 The pulse bench models each LED as 200 ohm to a source, so between pulses OUT sits at the source and the pad holds its charge. With a plain diode in series with each LED (runs/pulse_diode.md, commit 785a7a0, outsw before the dump level tracked OUT), OUT rested at 0.000 V before the level-1 pulse at every corner: outsw's OUT bleed, which sinks the charge that the VDDA ramp couples into OUT, pulls it down, and the diode blocks the current that held it up. Every make edge then charges the 5 pF pad from 0 V (7.1 to 11.3 pC against 1.1 to 2.8 pC with the plain LED), and the level-1 charge fell to -8.93 % at tt and -9.65 % at slow in the low range, against +1.14 and -2.32 % with the plain LED. Level 16 moved by less than 0.2 %. The specification's LED model has no diode, so no row of signoff/ sees this. It stands in signoff/pending until OUT is held near the LED's knee between pulses.
+
+## A held dump level pulled below VSS by its own follower
+
+The first dump-level tracker placed a PMOS follower in series with the dump switch, with the tracked level held on a capacitor at the follower's gate. When the switch opened at the make edge, the follower's source fell toward the level plus a threshold. Its gate-source capacitance then pulled the held gate below VSS, to -0.36 V during the pulse and -0.64 V at the break, where the tracker's drain junctions leaked the held charge away. After the break, ID parked at 2.49 V, about 1 V above its target, for several hundred ns. This was seen in a deck of the mirror and eight channels at tt, low range, LED source 1.2 V. In the next cut, XSWD itself is the follower. Its gate is lifted through a MIM capacitor from the dump driver, and the held level joins the gate only after the gate has come back down, so the hold node sees no net charge at either edge. That cut has not landed, because its operating point needs seeds of the dump state (runs/attempts/level1_edge-1.md).
