@@ -248,7 +248,7 @@ The repaired core and reference chain were reviewed once more, with a clean CI r
      - CI took 223 CPU minutes, about 115 of CI's 120 minutes on a 2-core machine, before the power-save benches are added. Every top-level operating point from scratch went through gmin stepping (about 8 s with the extracted core), and the DC benches started every point afresh.
      - Blocks landing on a small machine
      - Each operating point is seeded with the running state at its corner, range, supply, temperature and chip code (``make nodeset``), so it converges directly. The transient benches' step ceilings are raised where the truncation error, not the ceiling, sets the step at every edge, and the pulse bench holds both LED sources in one run. Every bench prints its CPU seconds and has an allotment, and the allotments sum to at most 150 CPU minutes.
-     - The CPU sum and the table of CPU by bench in runs/signoff.md, made by ``make record`` (125 CPU minutes and 1,406 s on 7 cores in the clean CI run at 0a530c8); benches/cpu_allotments.toml, whose sum tests/test_record.py holds to 150 CPU minutes; every row's worst value before and after in runs/bench_cost.md
+     - The CPU sum and the table of CPU by bench in runs/signoff.md, made by ``make record`` (112 CPU minutes and 1,283 s on 8 cores in the clean CI run at 70ede85, with nothing else on the machine); benches/cpu_allotments.toml, whose sum tests/test_record.py holds to 150 CPU minutes; every row's worst value before and after in runs/bench_cost.md
    * - W8
      - The DC levers alone reach only 5,019 of 13,365 CPU s. An ``op`` after ``alter`` may start afresh, and a .dc cannot sweep codes or eight LED sources together.
      - Blocks the CI budget

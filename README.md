@@ -18,7 +18,7 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 Every figure below is copied from the table of the sign-off record in runs/signoff.md, which keeps every value and printed figure of the run in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same record.
 
-The record was made by `make record` after `.ci/run` on a clean clone of commit 0a530c8 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
+The record was made by `make record` after `.ci/run` on a clean clone of commit 70ede85 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ The core (the mirror with its four master units and channels 0 and 1 with their 
 
 Bit 0 has two units, the pair left over beside the master, so its centroid lies half a unit pitch off the centre. Every group differs from the master's drop by at most 0.487 mV, and one channel's groups from each other by at most 0.340 mV, against 3 mV allowed, and the script stops with an error beyond that. At 0.04 to 0.07 % of current for each mV of Vds (slow corner), it puts the drain paths' effect on channel current over IREF at +0.008 to +0.015 % for channel 0 and -0.013 to -0.023 % for channel 1. The same run prints a VDDA drop of 0.162 mV from the entry to each channel's centroid at 2.5 mA and 0.163 mV to the master, 100.0 % of met4 over the gates of every matched group, and that the mirror band, both sides of the n-well ring and the VDDA entry form one net on metal and vias alone.
 
-The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). In the recorded CI run (runs/core.md, commit 0a530c8), after the VCP bias stack grew to 4.4 um, core_ratio lies from -0.050 to +0.054 %. The resistance check below ran on the layout and schematic of commit 9ddaa56, before that change. Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
+The core measures 366.2 x 467.1 um (`make layout`). The script draws 1,076 MOS fingers (202 of them dummies) and 2 capacitors, and the core extracts to 1,076 MOS, 2 MIM capacitors and one met1 link (`signoff extract signoff/core.toml`), against 87 devices in its schematic (scripts/count_devices.py). signoff/core.toml judges it alone: Magic and KLayout DRC, netgen LVS, the LEF abstract, and the row core_ratio (channel current over IREF at pixel code 8 against 125/4, within 2 %) on its extraction at tt, slow and fast. `signoff run signoff/core.toml -j 2` at commit 9ddaa56 passed every check and caught its planted fault, with core_ratio from -0.236 % (slow, IREF 80 uA) to +0.235 % (fast, IREF 40 uA). In the recorded CI run (runs/core.md, commit 70ede85), after the VCP bias stack grew to 4.4 um, core_ratio lies from -0.050 to +0.054 %. The resistance check below ran on the layout and schematic of commit 9ddaa56, before that change. Sign-off's extraction with wire resistance (runs/rc/core_rc.toml, outside CI) stops with a segmentation fault in Magic 8.3.629, which cannot read back the met1 link. An own extraction with the link cut and put back in the netlist (runs/rc.md) gives core_ratio from -0.327 % (channel 1, slow, IREF 80 uA) to +0.230 % (channel 0, fast, IREF 40 uA) with every wire's resistance, 0.010 to 0.095 % below the same netlist without it.
 
 Every bench of signoff/cleandot.toml that holds cleandot_core (untrimmed, trim, pixel, mismatch, led, line, typ, pulse, sequencing and startup) runs on Magic's capacitance-only extraction of the core, with vtoi, chipdac, chsrc 2 to 7 and outsw at schematic. refchain, loop and chain take the mirror and a channel from their schematics, and trim_mismatch takes the core from its schematic cells, as their rows say.
 
@@ -201,7 +201,7 @@ These make targets run longer sweeps and write their records under runs/, misses
 | `make model` | the model bench at tt, then the parameter table | doc/model_parameters.md, runs/model/ | model against transistors 0.160 % |
 | `make chain` | the reference chain, master and one channel at tt, 100 mismatch samples in both ranges | runs/chain.md (commit 26a2732) | chain_sigma 0.752 % (low range), over its 0.75 % budget and listed in signoff/pending |
 | `make nodeset` | the analog top level from scratch at 272 points (3 corners, both ranges, 3 supplies, 3 temperatures at mid codes and at the trimmed chip code and its two neighbours, 16 chip codes at 3.3 V and 27 C), the seeds of every bench's operating point | benches/fixture/nodeset_grid.json, benches/fixture/nodeset*.spice | |
-| `make edge-budget` | no simulation: the pulse bench's edge figures, one row a corner, range and LED source, from runs/signoff/figures.csv and from runs/edge_before/figures.csv, the record on outsw before the switch redesign | doc/edge_budget.md (records of 0a530c8 and 785a7a0) | level-1 error -2.66 % and spread 3.69 % in the low range, over the plan's ±2 % and 2 %, listed in signoff/pending |
+| `make edge-budget` | no simulation: the pulse bench's edge figures, one row a corner, range and LED source, from runs/signoff/figures.csv and from runs/edge_before/figures.csv, the record on outsw before the switch redesign | doc/edge_budget.md (records of 70ede85 and 785a7a0) | level-1 error -2.66 % and spread 3.69 % in the low range, over the plan's ±2 % and 2 %, listed in signoff/pending |
 | `make pulse-diode` | the pulse bench with a plain diode in series with each LED in the bench fixture, OUT's on-level matched to the plain LED's, at tt, slow and fast, both ranges | runs/pulse_diode.md (commit 785a7a0) | level-1 charge -9.65 % (slow, low range), because OUT rests at 0 V between pulses, listed in signoff/pending |
 | `make bench-cost` | no simulation: every row's worst value in runs/signoff/ against the record committed at 1367f24 (the CI run of 2e1c759) | runs/bench_cost.md | |
 | `make signoff` | `signoff run signoff/cleandot.toml` whole, then its record | runs/signoff.md, runs/signoff/ | |
@@ -218,40 +218,40 @@ CI keeps each configuration's output in build/ci/cleandot.log and build/ci/core.
 
 | Quantity | Last clean CI run |
 |---|---|
-| Wall time | 1,406 s (23.4 min) on 7 cores |
-| CPU sum | 7,485 s (125 CPU minutes) |
-| Peak memory used on the machine | 24.7 GB, including the other work's runs of about 2 GB each |
+| Wall time | 1,283 s (21.4 min) on 8 cores |
+| CPU sum | 6,720 s (112 CPU minutes) |
+| Peak memory used on the machine | 19.3 GB |
 | Simulations at once, whole driver | 6 |
 
-The table is copied from the "Continuous integration" table of runs/signoff.md, the record of a clean-clone `.ci/run` at commit 0a530c8. CI ran on seven of the machine's eight cores (`taskset -c 0-6`), while ngspice runs of the output switch's redesign, outside CI, were held to the eighth, so nothing else shared CI's cores, but the machine's peak memory includes those runs. The CPU sum is within the 150 CPU minutes that CI is budgeted and near the 120-minute goal, and the wall time is within the 25 minutes budgeted on 8 cores. On a 2-core machine the CPU sum is about 63 minutes. The previous clean run, at 772f425 with nothing else on the machine, took 1,520 s and 7,530 CPU s; since then the start-up bench seeds its target (its six runs from 261 to 202 CPU s, and the faults, whose removed-PTAT case reruns six start-up runs one after another, from 482 to 335 CPU s), and the seeds hold the chip codes either side of the trimmed one (trim_mismatch from 1,238 to 971 CPU s).
+The table is copied from the "Continuous integration" table of runs/signoff.md, the record of a clean-clone `.ci/run` at commit 70ede85 with nothing else on the machine. The CPU sum is within the 150 CPU minutes that CI is budgeted and within the 120-minute goal, and the wall time is within the 25 minutes budgeted on 8 cores. On a 2-core machine the CPU sum is about 56 minutes. An earlier clean run, at 772f425, took 1,520 s and 7,530 CPU s, with the start-up bench at 261 CPU s, the faults at 482 (the removed-PTAT case reruns six start-up runs one after another) and trim_mismatch at 1,238. Since then the start-up bench seeds its target, and the seeds hold the chip codes either side of the trimmed one, which took those to 156, 349 and 854 CPU s in this run.
 
-Every bench has a CPU allotment in benches/cpu_allotments.toml, and tests/test_record.py holds their sum to 150 CPU minutes. `make record` writes the CPU by bench into runs/signoff.md from each run folder's cpu_s (a deck's ngspice process, or a command bench with the simulators it waited for). The allotments below are the larger of the two clean runs' figures with a margin of 3 to 10 %. power_save, 850 s, is what is left for the wake and standby benches and the line bench's sleep half; that is less than half of what the line bench's sleep half would cost at today's price, so that work must make its own room. The measured column is the table of runs/signoff.md, whose own allotment column held the allotments of that commit.
+Every bench has a CPU allotment in benches/cpu_allotments.toml, and tests/test_record.py holds their sum to 150 CPU minutes. `make record` writes the CPU by bench into runs/signoff.md from each run folder's cpu_s (a deck's ngspice process, or a command bench with the simulators it waited for). The allotments below are the larger of the figures of the clean runs at 772f425 and 0a530c8 (the latter on seven cores beside other simulations) with a margin of 3 to 10 %. power_save, 850 s, is what is left for the wake and standby benches and the line bench's sleep half; that is less than half of what the line bench's sleep half would cost at today's price, so that work must make its own room. The measured column is the table of runs/signoff.md, whose own allotment column held the allotments of that commit.
 
-| Bench | Runs | CPU s, run of 0a530c8 | Allotment s |
+| Bench | Runs | CPU s, run of 70ede85 | Allotment s |
 |---|---|---|---|
-| line | 6 | 2,648 | 2,750 |
-| trim_mismatch | 60 | 971 | 1,050 |
-| sequencing | 6 | 879 | 920 |
-| trim | 6 | 589 | 620 |
-| typ | 1 | 531 | 560 |
-| pulse | 6 | 249 | 300 |
-| startup | 6 | 202 | 230 |
-| chain | 180 | 181 | 200 |
-| led | 6 | 139 | 150 |
-| mismatch | 30 | 118 | 125 |
-| flow | 1 | 101 | 120 |
-| model | 1 | 92 | 100 |
-| pixel | 6 | 84 | 90 |
-| untrimmed | 6 | 30 | 35 |
+| line | 6 | 2,409 | 2,750 |
+| trim_mismatch | 60 | 854 | 1,050 |
+| sequencing | 6 | 764 | 920 |
+| trim | 6 | 539 | 620 |
+| typ | 1 | 451 | 560 |
+| pulse | 6 | 215 | 300 |
+| chain | 180 | 178 | 200 |
+| startup | 6 | 156 | 230 |
+| led | 6 | 118 | 150 |
+| mismatch | 30 | 106 | 125 |
+| flow | 1 | 88 | 120 |
+| pixel | 6 | 72 | 90 |
+| model | 1 | 70 | 100 |
+| untrimmed | 6 | 23 | 35 |
 | refchain | 6 | 14 | 20 |
-| loop | 6 | 10 | 15 |
-| rtl | 1 | 3 | 5 |
-| uniformity | 1 | 1 | 5 |
-| core | 6 | 19 | 25 |
-| faults of cleandot | 14 | 335 | 500 |
-| other |  | 289 | 330 |
+| loop | 6 | 7 | 15 |
+| rtl | 1 | 2 | 5 |
+| uniformity | 1 | 0 | 5 |
+| core | 6 | 17 | 25 |
+| faults of cleandot | 14 | 349 | 500 |
+| other |  | 286 | 330 |
 | power_save |  |  | 850 |
-| all | | 7,485 | 9,000 |
+| all | | 6,720 | 9,000 |
 
 To record a run, clone the commit, run CI and then `make record` in the same clone, and commit what it writes:
 

@@ -55,7 +55,7 @@ The three sign-off corners are listed below.
 
 ## Electrical characteristics
 
-Every value in this section comes from the sign-off run `signoff run -j 6 signoff/cleandot.toml` at commit 0a530c8, finished 2026-12-25 16:54 UTC and recorded in runs/signoff.md.
+Every value in this section comes from the sign-off run `signoff run -j 6 signoff/cleandot.toml` at commit 70ede85, finished 2026-12-25 17:32 UTC and recorded in runs/signoff.md.
 Min and Max are taken over every corner and condition of a row, and Typ over its runs at tt.
 Where a row has several runs at tt (both ranges, for example), Typ gives their least and greatest value.
 A row with "not run" under Typ is judged at other corners only.
@@ -113,19 +113,19 @@ The parameter's own name says which blocks were extracted, and "transistors" mea
 
 ![Current against LED voltage](datasheet_led.png)
 
-Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 6 signoff/cleandot.toml` at commit 0a530c8).
+Channel 0 current against the LED source with VDDA at 3.0 V in the high range, at the chip code that trims each corner (led bench, `signoff run -j 6 signoff/cleandot.toml` at commit 70ede85).
 
 ### Current after chip trim
 
 ![Trimmed error over temperature](datasheet_trim.png)
 
-Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 6 signoff/cleandot.toml` at commit 0a530c8).
+Channel 0 error after chip trim over temperature. The line is 3.3 V and the band spans 3.0 to 3.6 V (trim bench, `signoff run -j 6 signoff/cleandot.toml` at commit 70ede85).
 
 ### Charge against gray level
 
 ![Charge against gray level](datasheet_charge.png)
 
-LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 6 signoff/cleandot.toml` at commit 0a530c8). The model line comes from runs/model/parameters.json.
+LED charge against gray level at tt, each channel at two levels (typ bench, `signoff run -j 6 signoff/cleandot.toml` at commit 70ede85). The model line comes from runs/model/parameters.json.
 
 ## Trim procedure
 

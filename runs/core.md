@@ -7,8 +7,8 @@ The run's values and every figure that its benches printed are in runs/core/valu
 | Run | |
 |---|---|
 | Command | `signoff run -j 1 signoff/core.toml` |
-| Recorded at commit | 0a530c8 |
-| Finished | 2026-12-25 16:36 UTC |
+| Recorded at commit | 70ede85 |
+| Finished | 2026-12-25 17:16 UTC |
 | Rows not met | 0 |
 | Verdict | SIGNOFF PASS core: 7 passed; not applicable: rebuilt, goals |
 
@@ -17,14 +17,14 @@ The run's values and every figure that its benches printed are in runs/core/valu
 | Check | Status | Items passed | Seconds | Items | Notes |
 |---|---|---|---|---|---|
 | lock | pass | 1 of 1 | 0.0 | files: 0 of 1 locked files are missing or changed | this configuration includes no locked *.limits.toml, so its limits are its own |
-| drc | pass | 1 of 1 | 76.1 | cleandot_core: no violation | density rules run only on cells with density = true; antenna rules are not run |
-| lvs | pass | 1 of 1 | 24.4 | cleandot_core: 87 devices and 15 ports match |  |
-| pex | pass | 1 of 1 | 21.6 | cleandot_core: 2.971e+04 fF and 0 resistors of wiring in build/signoff/core/netlists/cleandot_core.spice | wire resistance is extracted only where parasitics = "rc" |
-| lef | pass | 3 of 3 | 3.0 | cleandot_core/cover: 0 pieces of metal under no PIN or OBS; cleandot_core/pins: 15 pins; cleandot_core/size: 364.46 by 467.3 um |  |
-| spec | pass | 2 of 2 | 92.6 |  | mismatch was not simulated |
+| drc | pass | 1 of 1 | 75.5 | cleandot_core: no violation | density rules run only on cells with density = true; antenna rules are not run |
+| lvs | pass | 1 of 1 | 21.9 | cleandot_core: 87 devices and 15 ports match |  |
+| pex | pass | 1 of 1 | 20.3 | cleandot_core: 2.971e+04 fF and 0 resistors of wiring in build/signoff/core/netlists/cleandot_core.spice | wire resistance is extracted only where parasitics = "rc" |
+| lef | pass | 3 of 3 | 2.6 | cleandot_core/cover: 0 pieces of metal under no PIN or OBS; cleandot_core/pins: 15 pins; cleandot_core/size: 364.46 by 467.3 um |  |
+| spec | pass | 2 of 2 | 87.2 |  | mismatch was not simulated |
 | rebuilt | n/a | 0 of 0 | 0.0 |  | no [[rebuilt]] view is listed |
 | goals | n/a | 0 of 0 | 0.0 |  | no [[goal]] has a bound |
-| faults | pass | 1 of 1 | 41.0 |  |  |
+| faults | pass | 1 of 1 | 35.6 |  |  |
 
 ## Faults
 

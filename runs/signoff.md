@@ -7,8 +7,8 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | Run | |
 |---|---|
 | Command | `signoff run -j 6 signoff/cleandot.toml` |
-| Recorded at commit | 0a530c8 |
-| Finished | 2026-12-25 16:54 UTC |
+| Recorded at commit | 70ede85 |
+| Finished | 2026-12-25 17:32 UTC |
 | Rows not met | 0 |
 | Verdict | SIGNOFF PASS cleandot: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals |
 
@@ -21,10 +21,10 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | liberty | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
 | arcs | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
 | reference | n/a | 0 of 0 | 0.0 |  | no Liberty is given, and [[spec]] rows judge the model: CleanDot is an analog macro, so its rows judge the transistor netlists, the logic's own benches and the behavioural model, and no cell has timing tables |
-| spec | pass | 41 of 41 | 1168.6 |  | vtoi, chipdac, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, mirror, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, chsrc, outsw, sky130_fd_sc_hd__nor2b_1 and 13 more: simulated from the SPICE netlist, with no layout extracted; function_typical: the sixteen-level run is the long one, and every corner runs the line bench; supply_current: the specification bounds the supply current at typical only; vtoi, chipdac, mirror: simulated from the SPICE netlist, with no layout extracted; model_pixel: the specification asks for the model's agreement at typical; stretch row uniformity_192, met: 1.6298 % (at most 3) at tt; logic_bench: an RTL simulation, which no corner bears on; logic_checked: an RTL simulation, which no corner bears on; logic_reset: an RTL simulation, which no corner bears on; flow_violations: the flow script times both corners itself and prints their figures; flow_setup_slow: the flow script times both corners itself and prints their figures; flow_hold_slow: the flow script times both corners itself and prints their figures; flow_setup_fast: the flow script times both corners itself and prints their figures; flow_hold_fast: the flow script times both corners itself and prints their figures; flow_derate: the flow script times both corners itself and prints their figures; off_charge_typ: the sixteen-level run is the long one, and every corner runs the line bench; trimmed_mismatch: the slow corner needs the most chip trim, so the master's mismatch can push it past the range there; vtoi, chipdac, mirror, chsrc: simulated from the SPICE netlist, with no layout extracted; commands that simulate no corner: uniformity (a record of the model at its nominal parameters, which simulates no block), rtl (an RTL simulation in Icarus, which no process, supply or temperature corner bears on), flow (the flow script times the layout at the slow and fast Liberty corners itself and prints both); the project's own commands, whose figures are taken as printed: trim, led, loop, startup, model, uniformity, rtl, flow and 2 more |
+| spec | pass | 41 of 41 | 1036.8 |  | vtoi, chipdac, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, mirror, chsrc, outsw: simulated from the SPICE netlist, with no layout extracted; vtoi, chipdac, chsrc, outsw, sky130_fd_sc_hd__nor2b_1 and 13 more: simulated from the SPICE netlist, with no layout extracted; function_typical: the sixteen-level run is the long one, and every corner runs the line bench; supply_current: the specification bounds the supply current at typical only; vtoi, chipdac, mirror: simulated from the SPICE netlist, with no layout extracted; model_pixel: the specification asks for the model's agreement at typical; stretch row uniformity_192, met: 1.6298 % (at most 3) at tt; logic_bench: an RTL simulation, which no corner bears on; logic_checked: an RTL simulation, which no corner bears on; logic_reset: an RTL simulation, which no corner bears on; flow_violations: the flow script times both corners itself and prints their figures; flow_setup_slow: the flow script times both corners itself and prints their figures; flow_hold_slow: the flow script times both corners itself and prints their figures; flow_setup_fast: the flow script times both corners itself and prints their figures; flow_hold_fast: the flow script times both corners itself and prints their figures; flow_derate: the flow script times both corners itself and prints their figures; off_charge_typ: the sixteen-level run is the long one, and every corner runs the line bench; trimmed_mismatch: the slow corner needs the most chip trim, so the master's mismatch can push it past the range there; vtoi, chipdac, mirror, chsrc: simulated from the SPICE netlist, with no layout extracted; commands that simulate no corner: uniformity (a record of the model at its nominal parameters, which simulates no block), rtl (an RTL simulation in Icarus, which no process, supply or temperature corner bears on), flow (the flow script times the layout at the slow and fast Liberty corners itself and prints both); the project's own commands, whose figures are taken as printed: trim, led, loop, startup, model, uniformity, rtl, flow and 2 more |
 | rebuilt | n/a | 0 of 0 | 0.0 |  | no [[rebuilt]] view is listed |
 | goals | n/a | 0 of 0 | 0.0 |  | no [[goal]] has a bound |
-| faults | pass | 4 of 4 | 183.0 |  |  |
+| faults | pass | 4 of 4 | 193.1 |  |  |
 
 ## Faults
 
@@ -33,7 +33,7 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 | signoff/cleandot.toml | on_clear_late | yes | caught by spec:logic_bench: 25065 (at most 0) at tt |
 | signoff/cleandot.toml | ct_bus_reversed | yes | caught by spec:untrimmed_mid: -30.2524 % (at least -15, at most 15) at slow range_hi=1; 22 values from -30.252 to -9.1941, 14 outside |
 | signoff/cleandot.toml | trim_gates_swapped | yes | caught by spec:model_pixel: 1.9001 % (at most 1) at tt |
-| signoff/cleandot.toml | ptat_startup_removed | yes | caught by spec:startup: 6 of 6 runs gave no value: at tt range_hi=0, no line 'settle_us = number' was printed (only: cpu_s); see /work/ci_run/main/build/signoff/cleandot/faults/ptat_startup_removed/run/spec/startup/tt_range_hi_0/command.log |
+| signoff/cleandot.toml | ptat_startup_removed | yes | caught by spec:startup: 6 of 6 runs gave no value: at tt range_hi=0, no line 'settle_us = number' was printed (only: cpu_s); see /work/ci_run2/main/build/signoff/cleandot/faults/ptat_startup_removed/run/spec/startup/tt_range_hi_0/command.log |
 
 ## Figures of the report
 
@@ -91,15 +91,15 @@ The run's values and every figure that its benches printed are in runs/signoff/v
 
 ## Continuous integration
 
-`.ci/run` at commit 0a530c8 on a clean tree, measured by CI itself and written to build/ci/.
+`.ci/run` at commit 70ede85 on a clean tree, measured by CI itself and written to build/ci/.
 
 | Quantity | Value |
 |---|---|
-| Started | 2026-12-25T16:34:09Z |
-| Wall time | 1,406 s (23.4 min) |
-| CPU sum, user plus system of every process that CI waited for | 7,485 s (125 CPU minutes, 7,021 s user, 464 s system) |
-| Peak memory used on the machine, total less available | 24.7 GB at 386 s (2.7 GB at the first sample, 277 samples 5 s apart, 25.3 GB installed) |
-| Cores | 7 |
+| Started | 2026-12-25T17:14:34Z |
+| Wall time | 1,283 s (21.4 min) |
+| CPU sum, user plus system of every process that CI waited for | 6,720 s (112 CPU minutes, 6,317 s user, 403 s system) |
+| Peak memory used on the machine, total less available | 19.3 GB at 246 s (0.5 GB at the first sample, 253 samples 5 s apart, 25.3 GB installed) |
+| Cores | 8 |
 | Simulations at once, whole driver | 6 |
 
 ## CPU by bench
@@ -108,29 +108,29 @@ Every bench run prints its CPU seconds as cpu_s: a deck for its ngspice process 
 
 | Bench | Configuration | Runs | CPU s | Allotment s | |
 |---|---|---|---|---|---|
-| line | signoff/cleandot.toml | 6 | 2,648 | 2,650 | within |
-| trim_mismatch | signoff/cleandot.toml | 60 | 971 | 1,000 | within |
-| sequencing | signoff/cleandot.toml | 6 | 879 | 800 | over |
-| trim | signoff/cleandot.toml | 6 | 589 | 610 | within |
-| typ | signoff/cleandot.toml | 1 | 531 | 500 | over |
-| pulse | signoff/cleandot.toml | 6 | 249 | 300 | within |
-| startup | signoff/cleandot.toml | 6 | 202 | 200 | over |
-| chain | signoff/cleandot.toml | 180 | 181 | 200 | within |
-| led | signoff/cleandot.toml | 6 | 139 | 140 | within |
-| mismatch | signoff/cleandot.toml | 30 | 118 | 125 | within |
-| flow | signoff/cleandot.toml | 1 | 101 | 120 | within |
-| model | signoff/cleandot.toml | 1 | 92 | 80 | over |
-| pixel | signoff/cleandot.toml | 6 | 84 | 85 | within |
-| untrimmed | signoff/cleandot.toml | 6 | 30 | 35 | within |
+| line | signoff/cleandot.toml | 6 | 2,409 | 2,750 | within |
+| trim_mismatch | signoff/cleandot.toml | 60 | 854 | 1,050 | within |
+| sequencing | signoff/cleandot.toml | 6 | 764 | 920 | within |
+| trim | signoff/cleandot.toml | 6 | 539 | 620 | within |
+| typ | signoff/cleandot.toml | 1 | 451 | 560 | within |
+| pulse | signoff/cleandot.toml | 6 | 215 | 300 | within |
+| chain | signoff/cleandot.toml | 180 | 178 | 200 | within |
+| startup | signoff/cleandot.toml | 6 | 156 | 230 | within |
+| led | signoff/cleandot.toml | 6 | 118 | 150 | within |
+| mismatch | signoff/cleandot.toml | 30 | 106 | 125 | within |
+| flow | signoff/cleandot.toml | 1 | 88 | 120 | within |
+| pixel | signoff/cleandot.toml | 6 | 72 | 90 | within |
+| model | signoff/cleandot.toml | 1 | 70 | 100 | within |
+| untrimmed | signoff/cleandot.toml | 6 | 23 | 35 | within |
 | refchain | signoff/cleandot.toml | 6 | 14 | 20 | within |
-| loop | signoff/cleandot.toml | 6 | 10 | 10 | over |
-| rtl | signoff/cleandot.toml | 1 | 3 | 5 | within |
-| uniformity | signoff/cleandot.toml | 1 | 1 | 5 | within |
-| core | signoff/core.toml | 6 | 19 | 25 | within |
-| faults of cleandot | signoff/cleandot.toml | 14 | 335 | 600 | within |
-| other | build, tests, datasheet, layout checks, extraction and sign-off itself |  | 289 | 330 | within |
-| power_save | not run | | | 1,160 | held for later benches |
-| all | | | 7,485 | 9,000 | within |
+| loop | signoff/cleandot.toml | 6 | 7 | 15 | within |
+| rtl | signoff/cleandot.toml | 1 | 2 | 5 | within |
+| uniformity | signoff/cleandot.toml | 1 | 0 | 5 | within |
+| core | signoff/core.toml | 6 | 17 | 25 | within |
+| faults of cleandot | signoff/cleandot.toml | 14 | 349 | 500 | within |
+| other | build, tests, datasheet, layout checks, extraction and sign-off itself |  | 286 | 330 | within |
+| power_save | not run | | | 850 | held for later benches |
+| all | | | 6,720 | 9,000 | within |
 
 ## Rows
 
