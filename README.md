@@ -16,7 +16,7 @@ CLK, RST_N, DIN[3:0], DEN, STB ─► seq (sky130_fd_sc_hd, VDDL) ──ON[7:0]�
 
 ## Results
 
-Every figure below is copied from the table of the sign-off record in runs/signoff.md, which keeps every value and printed figure of the run in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same record.
+Every figure below is copied from the table of the sign-off record in runs/signoff.md, which keeps every value and printed figure of the run in runs/signoff/. Every row is judged at the tt, slow and fast corners unless its place says otherwise. The line and typ benches hold every LED source at 1.45 V, and the bench-driven level-1 and level-16 rows give the charge at 1.2 and 1.7 V. The Netlist column says what was simulated: "extracted core" means Magic's capacitance-only extraction of the drawn cleandot_core, with vtoi, chipdac, chsrc 2 to 7 and outsw from their schematics and the sequencer as the kit's transistors. Sign-off's own status column reads "met on the schematic" for these rows, because some blocks in each run are schematics. The rtl and flow benches simulate no analog corner, and the flow times its layout at the slow and fast Liberty corners itself. doc/datasheet.md gives min, typ and max of every row from the same record.
 
 The record was made by `make record` after `.ci/run` on a clean clone of commit 70ede85 on 2026-12-25, so every figure below comes from that one run. The drawn core's row is taken from runs/core.md, the record of signoff/core.toml in the same CI run.
 

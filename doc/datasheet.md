@@ -44,6 +44,8 @@ Set them before you start an exposure and leave them unchanged while the macro r
 | LED forward voltage (source of the LED model) | 1.2 | 1.45 | 1.7 | V |
 
 Every result below was simulated with each LED modelled as 200 ohm in series with a voltage source, plus 5 pF of estimated pad, ESD and bond load on OUT.
+The whole-driver rows (gray level 1, the line and the sixteen levels) were run with every LED source at 1.45 V, so their charge figures hold at 1.45 V only.
+The bench-driven level-1 and level-16 rows give the charge with the LED source at 1.2 and at 1.7 V.
 Logic inputs and CLK were driven through 50 ohm with 1 ns edges, the static pins through 10 kohm and VBG through 1 kohm.
 The three sign-off corners are listed below.
 
